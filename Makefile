@@ -1,0 +1,53 @@
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+
+CASES := $(sort $(wildcard tests/cases/*.yaml))
+SOURCES := $(wildcard rinprim/*.py)
+PACKAGES := gdstk==1.0.2 PyYAML klayout numpy pytest
+
+.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings unit test clean
+
+all: deps cells
+
+# SET-UP
+deps: build/.deps
+
+build/.deps: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@mkdir -p build && touch $@
+
+# PRIMITIVES
+cells: build/.cells
+
+build/.cells: build/.deps $(CASES) $(SOURCES)
+	$(PYTHON) -m rinprim build $(CASES) --out build
+	@touch $@
+
+rebuild-cells:
+	$(PYTHON) -m rinprim build $(CASES) --out build
+	@touch build/.cells
+
+sweep:
+	$(PYTHON) -m rinprim.sweep
+
+check-sweep:
+	$(PYTHON) -m rinprim.sweep --check
+
+# OWN CHECKS
+check-rings: cells
+	$(PYTHON) -m rinprim.checks.rings $$($(PYTHON) -m rinprim list --gds build $(CASES))
+
+# TESTS AND SIGN-OFF
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+test: all
+	$(MAKE) unit
+	$(MAKE) check-sweep
+	$(MAKE) check-rings
+	signoff run signoff/primitives.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

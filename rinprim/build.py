@@ -1,0 +1,61 @@
+import os
+import shutil
+from pathlib import Path
+
+from . import params
+from .cell import Cell
+from .devices import draw_mos
+from .lef import write_lef
+from .netlist import subckt
+from .rings import draw_ring
+
+BODY = {"nfet": ("ptap", "VSS"), "pfet": ("nwell", "VDD")}
+VIEWS = (("gds", "gds"), ("spice", "spice"), ("lef", "lef"))
+
+
+def draw(values):
+    cell = Cell(values["cell"])
+    if values["family"] == "devices":
+        ring, body = BODY[values["device"]]
+        draw_mos(cell, values["device"], values["w"], values["l"], values["nf"], values["dummies"],
+                 nets=("D", "G", "S", body))
+        draw_ring(cell, ring, body)
+    return cell
+
+
+def build_cell(values, out, source):
+    """Write a cell's GDS, netlist and LEF together, or none of them."""
+    out = Path(out)
+    name = values["cell"]
+    staging = out / ".staging" / name
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    try:
+        cell = draw(values)
+        cell.write_gds(staging / f"{name}.gds")
+        (staging / f"{name}.spice").write_text(subckt(cell, source))
+        write_lef(name, staging / f"{name}.gds", staging / f"{name}.lef")
+        for folder, suffix in VIEWS:
+            (out / folder).mkdir(parents=True, exist_ok=True)
+        for folder, suffix in VIEWS:
+            os.replace(staging / f"{name}.{suffix}", out / folder / f"{name}.{suffix}")
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return cell
+
+
+def build(paths, out, only=None):
+    """Check every case file first, so that a bad one leaves every output untouched."""
+    sets = [(path, values) for path in paths for values in params.load(path)]
+    seen = {}
+    for path, values in sets:
+        if values["cell"] in seen:
+            raise params.ParamError(path, values["cell"], "cell", f"the name is used in {seen[values['cell']]} too")
+        seen[values["cell"]] = path
+    built = []
+    for path, values in sets:
+        if only and values["cell"] not in only:
+            continue
+        build_cell(values, out, Path(path).as_posix())
+        built.append(values["cell"])
+    return built

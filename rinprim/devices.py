@@ -1,0 +1,114 @@
+from .cell import Box, Device
+from .geometry import cut_column, cut_row
+from . import tech
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+R = tech.rule
+D = tech.DRAWING
+CUT = R("licon.1")
+HALF_CUT = CUT // 2
+SD_WIDTH = CUT + 2 * R("licon.5c")          # contacted source or drain column
+GATE_CONTACT_GAP = 300                       # diffusion edge to gate contact; keeps met1.2 to the columns
+BOTTOM_CONTACT_GAP = R("licon.9+psdm.5a")    # diffusion edge to a dummy's gate contact
+BUS_GAP = 300                                # diffusion edge to the source bus
+
+
+def _column_center(index, pitch):
+    return index * pitch + SD_WIDTH // 2
+
+
+def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G", "S", "B")):
+    """Draw one transistor of nf fingers, each w by l, with its lower-left diffusion corner at 0, 0.
+
+    The source columns are strapped to a bus below the diffusion and the drain
+    columns to a bus above it. The gates are joined by a poly bar above the
+    diffusion. A dummy finger at each end has its gate and outer column tied
+    through li1 to the column next to it, so it carries no current.
+    """
+    drain, gate, source, body = nets
+    pitch = l + SD_WIDTH
+    ends = 1 if dummies else 0
+    columns = nf + 1 + 2 * ends
+    implant = "nsdm" if kind == "nfet" else "psdm"
+
+    # DIFFUSION AND IMPLANTS
+    diff = cell.add("diff", Box(0, 0, (columns - 1) * pitch + SD_WIDTH, w))
+    cell.add(implant, diff.grow(D["implant_over_diff"]))
+    if kind == "nfet":
+        cell.add("hvntm", diff.grow(D["hvntm_over_diff"]))
+
+    # SOURCE AND DRAIN COLUMNS
+    li_columns, m1_columns = {}, {}
+    for index in range(columns):
+        x = _column_center(index, pitch)
+        contacts = cut_column(cell, "licon1", x, R("licon.5c"), w - R("licon.5c"), CUT, R("licon.2"), odd=True)
+        li = Box(x - HALF_CUT, contacts.y0 - R("li.5"), x + HALF_CUT, contacts.y1 + R("li.5"))
+        li_columns[index] = li
+        outer = index < ends or index >= columns - ends
+        if outer:
+            continue
+        vias = cut_column(cell, "mcon", x, li.y0, li.y1, CUT, R("mcon.2"), odd=True)
+        half = D["met1_width"] // 2
+        m1_columns[index] = Box(x - half, vias.y0 - R("met1.5"), x + half, vias.y1 + R("met1.5"))
+
+    # GATES AND GATE BAR
+    real = range(ends, ends + nf)
+    gate_y0 = w + GATE_CONTACT_GAP
+    gate_y1 = gate_y0 + CUT
+    bar = Box(ends * pitch + SD_WIDTH, gate_y0 - R("licon.8a"),
+              (ends + nf - 1) * pitch + SD_WIDTH + l, gate_y1 + R("licon.8a"))
+    cell.add("poly", bar)
+    for finger in real:
+        x0 = finger * pitch + SD_WIDTH
+        cell.add("poly", Box(x0, -R("poly.8"), x0 + l, bar.y0))
+        cell.add("licon1", Box(x0 + l // 2 - HALF_CUT, gate_y0, x0 + l // 2 + HALF_CUT, gate_y1))
+    first = ends * pitch + SD_WIDTH + l // 2 - HALF_CUT
+    last = (ends + nf - 1) * pitch + SD_WIDTH + l // 2 + HALF_CUT
+    cell.add("npc", Box(first, gate_y0, last, gate_y1).grow(D["npc_over_contact"]))
+    tap_x = _column_center(ends, pitch)
+    cell.add("li1", Box(tap_x - HALF_CUT, gate_y0, last + R("li.5"), gate_y1))
+    cell.add("mcon", Box(tap_x - HALF_CUT, gate_y0, tap_x + HALF_CUT, gate_y1))
+    gate_pad = cell.add("met1", Box(tap_x - 145, gate_y0 - R("met1.5") - 30, tap_x + 145, gate_y1 + R("met1.5") + 30))
+
+    # DUMMY FINGERS
+    # Each dummy gate ends in a contact below the diffusion, and one li1 bar
+    # there ties it to both columns beside it.
+    if dummies:
+        pad_y1 = -BOTTOM_CONTACT_GAP
+        pad_y0 = pad_y1 - CUT
+        for finger, inner in ((0, 1), (columns - 2, columns - 2)):
+            x0 = finger * pitch + SD_WIDTH
+            cell.add("poly", Box(x0, pad_y0 - R("licon.8a"), x0 + l, w + R("poly.8")))
+            contact = cell.add("licon1", Box(x0 + l // 2 - HALF_CUT, pad_y0, x0 + l // 2 + HALF_CUT, pad_y1))
+            cell.add("npc", contact.grow(D["npc_over_contact"]))
+            left = _column_center(finger, pitch) - HALF_CUT
+            right = _column_center(finger + 1, pitch) + HALF_CUT
+            cell.add("li1", Box(left, pad_y0, right, pad_y1))
+            for index in (finger, finger + 1):
+                li_columns[index] = Box(li_columns[index].x0, pad_y0, li_columns[index].x1, li_columns[index].y1)
+    for li in li_columns.values():
+        cell.add("li1", li)
+
+    # STRAPS AND BUSES
+    sources = [index for index in m1_columns if (index - ends) % 2 == 0]
+    drains = [index for index in m1_columns if (index - ends) % 2 == 1]
+    source_bus = Box(m1_columns[sources[0]].x0, -BUS_GAP - bus_width, m1_columns[sources[-1]].x1, -BUS_GAP)
+    drain_bus = Box(m1_columns[drains[0]].x0, gate_pad.y0, m1_columns[drains[-1]].x1, gate_pad.y0 + bus_width)
+    for index in sources:
+        column = m1_columns[index]
+        cell.add("met1", Box(column.x0, source_bus.y0, column.x1, column.y1))
+    for index in drains:
+        column = m1_columns[index]
+        cell.add("met1", Box(column.x0, column.y0, column.x1, drain_bus.y1))
+    cell.add("met1", source_bus)
+    cell.add("met1", drain_bus)
+
+    # PORTS
+    cell.port(drain, "met1", drain_bus)
+    cell.port(gate, "met1", gate_pad)
+    cell.port(source, "met1", source_bus)
+    cell.devices.append(Device("M1", MODELS[kind], (drain, gate, source, body), w * nf, l, nf))

@@ -1,0 +1,91 @@
+import pytest
+import yaml
+
+from rinprim import params
+
+GOOD = """\
+- cell: small
+  device: nfet
+  w: 0.42
+  l: 0.5
+- cell: wide
+  device: pfet
+  w: 10
+  l: 4
+  nf: 8
+  dummies: true
+"""
+
+
+def write(tmp_path, text, name="devices.yaml"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def problem(tmp_path, text, name="devices.yaml"):
+    with pytest.raises(params.ParamError) as caught:
+        params.load(write(tmp_path, text, name))
+    return str(caught.value)
+
+
+def test_good_sets_with_defaults(tmp_path):
+    small, wide = params.load(write(tmp_path, GOOD))
+    assert (small["w"], small["l"], small["nf"], small["dummies"]) == (420, 500, 1, False)
+    assert (wide["w"], wide["l"], wide["nf"], wide["dummies"]) == (10000, 4000, 8, True)
+
+
+def test_width_at_and_just_below_the_rule(tmp_path):
+    params.load(write(tmp_path, GOOD))
+    message = problem(tmp_path, GOOD.replace("w: 0.42", "w: 0.415"))
+    assert "devices.yaml: cell small: key w:" in message and "(diff/tap.2)" in message
+
+
+def test_length_just_below_the_rule(tmp_path):
+    message = problem(tmp_path, GOOD.replace("l: 0.5", "l: 0.495"))
+    assert "cell small: key l:" in message and "(poly.1b)" in message
+
+
+def test_off_grid(tmp_path):
+    message = problem(tmp_path, GOOD.replace("w: 10", "w: 10.0025"))
+    assert "cell wide: key w:" in message and "grid (x.1b)" in message
+
+
+def test_unknown_key(tmp_path):
+    message = problem(tmp_path, GOOD.replace("  nf: 8", "  fingers: 8"))
+    assert "cell wide: key fingers: unknown key" in message
+
+
+def test_missing_key(tmp_path):
+    message = problem(tmp_path, GOOD.replace("  l: 0.5\n", ""))
+    assert "cell small: key l: missing" in message
+
+
+@pytest.mark.parametrize("key, value", [("nf", 0), ("nf", 1.5), ("dummies", "yes"),
+                                        ("device", "nokit_fet"), ("w", "ten")])
+def test_bad_values(tmp_path, key, value):
+    entry = {"cell": "bad", "device": "nfet", "w": 1, "l": 1, key: value}
+    message = problem(tmp_path, GOOD + yaml.safe_dump([entry]))
+    assert f"cell bad: key {key}:" in message
+
+
+def test_garbled_yaml(tmp_path):
+    message = problem(tmp_path, "- cell: a\n  w: [1, 2\n")
+    assert "devices.yaml" in message and "not valid YAML" in message
+
+
+def test_not_a_list(tmp_path):
+    assert "list of parameter sets" in problem(tmp_path, "cell: a\n")
+
+
+def test_duplicate_cell(tmp_path):
+    assert "used twice" in problem(tmp_path, GOOD.replace("cell: wide", "cell: small"))
+
+
+def test_unknown_family(tmp_path):
+    assert "no primitive family 'nokit'" in problem(tmp_path, GOOD, "nokit.yaml")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(params.ParamError, match="cannot be read"):
+        params.load(tmp_path / "devices.yaml")

@@ -1,0 +1,35 @@
+import shutil
+
+from rinprim import params, sweep
+from rinprim.sweep import ROOT
+
+
+def test_generated_files_are_current():
+    assert sweep.main(["--check"]) == 0
+
+
+def test_stale_file_is_found(tmp_path):
+    for name in ("tests/cases", "signoff", "benches"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    with open(tmp_path / "tests/cases/devices.yaml", "a") as case:
+        case.write("\n- cell: rin_nfet_extra\n  device: nfet\n  w: 1\n  l: 1\n")
+    assert sweep.main(["--check", "--root", str(tmp_path)]) == 1
+    assert sweep.main(["--root", str(tmp_path)]) == 0
+    assert sweep.main(["--check", "--root", str(tmp_path)]) == 0
+    assert 'name = "rin_nfet_extra"' in (tmp_path / sweep.CELLS_TOML).read_text()
+
+
+def test_every_swept_device_is_in_the_deck():
+    deck = (ROOT / "benches/devices.sp").read_text()
+    cells = params.load(ROOT / "tests/cases/devices.yaml")
+    assert len(cells) >= 12
+    assert deck.count('echo "id_error_pct = ') == len(cells)
+    for values in cells:
+        assert f" {values['cell']}\n" in deck
+
+
+def test_kit_reference_is_the_same_size():
+    deck = sweep.devices_deck([("devices.yaml", {"cell": "one", "device": "pfet", "w": 2000, "l": 500, "nf": 4,
+                                                  "dummies": True, "family": "devices"})])
+    assert "Xcell1 cell1 gp sp sp one" in deck
+    assert "Xkit1 kit1 gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 m=4" in deck

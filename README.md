@@ -1,0 +1,66 @@
+# rinprim
+
+rinprim draws SKY130 thick-oxide layout primitives (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) from YAML parameter sets, and will hold the photon-counting pixel channel built from them. Every cell is written with gdstk, gets its SPICE netlist from the same drawing and its LEF from Magic, and is signed off after Magic RC extraction.
+
+## Set-up
+
+On a machine with the tools below, two commands do everything:
+
+```sh
+make        # installs the Python packages rinprim imports, then builds every swept cell
+make test   # make, the unit tests, the own layout checks, signoff run, and the pending list
+```
+
+`make test` ends by printing signoff/pending, the list of rows that are not met or not built yet.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| `signoff` | The project's sign-off: DRC in Magic and KLayout, LVS, extraction, LEF, originality, the family decks and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. |
+| SKY130 kit (sky130A) under `$PDK_ROOT` | Layer map, rules, Magic technology and device models. `PDK_ROOT` defaults to /opt/pdk. |
+| Magic | LEF of every cell (`lef write -hide`) |
+| ngspice, netgen | Run by `signoff` |
+| Python 3.9 or later with the klayout module | Drawing (gdstk, PyYAML) and the own layout checks (klayout.db) |
+
+.ci/run installs `make` and `patch` where they are missing and then runs `make test`.
+
+## Layout of the project
+
+| Path | Contents |
+| --- | --- |
+| rinprim/ | The library: layer map and rules (tech), parameter sets (params), cells, devices, rings, netlists, LEF, the build |
+| rinprim/checks/ | Own layout checks that read only the GDS |
+| tests/cases/ | The sweep, one YAML file per primitive family |
+| tests/faults/ | Planted faults, each a patch that a sign-off run applies to a copy |
+| benches/ | The family decks that signoff runs on the extracted cells |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| doc/ | Engineering notes, the design review table and the CI budget |
+| study/ | Short simulations outside CI |
+
+## Building cells
+
+```sh
+python3 -m rinprim build tests/cases/devices.yaml --out build
+```
+
+This writes build/gds/CELL.gds, build/spice/CELL.spice and build/lef/CELL.lef for every parameter set in the file. A parameter set names its cell and gives the values of its family, with lengths in um:
+
+```yaml
+- cell: rin_nfet_w1_l0p5_nf8_dummies
+  device: nfet      # nfet or pfet
+  w: 1              # width of one finger
+  l: 0.5
+  nf: 8             # default 1
+  dummies: true     # default false
+```
+
+A missing or unknown key, a length off the 5 nm grid or below its rule, and YAML that cannot be read stop the build with one message that names the file, the cell, the key and the rule. Every file is checked before anything is drawn, and a cell's three views are written together or not at all.
+
+After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.toml and benches/devices.sp, and a unit test fails while they are stale.
+
+## Own checks
+
+| Target | Check |
+| --- | --- |
+| `make check-rings` | Every diffusion of every swept cell lies inside a closed tap ring, each ring has one hole, and each ring is tied through its contacts to met1 that carries a supply label of its polarity |
