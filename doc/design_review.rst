@@ -1,0 +1,140 @@
+Design review
+=============
+
+This table carries every finding of the plan's review (R1 to R17) and three cases of a second review (C1 to C3). Each row gives the failing case, its severity, the fix the project takes and the test or run that covers it.
+
+Only the first step of the primitive library exists so far. Its covering items are the guard-ring check (tests/test_check_rings.py, run by ``make check-rings``), the devices deck benches/devices.sp run by ``signoff run signoff/primitives.toml``, which holds the drain current of each extracted device against the kit device, and the CI time budget in doc/ci_budget.md, measured on two cores. Nothing of the channel exists yet. A finding covered by a later part names that part by its key in signoff/pending, and stays open until the part lands.
+
+The figures in the R rows are those of the plan's review, from its hand calculations and its check of the linear chain (the architecture, section "Starting sizes and budgets"). They were not run again here.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain budget took the CR-RC2 peak factor as 4/e², twice the 0.27 of three equal constants, so the tt gain was near 87 uV/e-, under the gain row.
+     - high
+     - The sizing script computes the factor from the three time constants. Cf is 3 fF, N is 10 to 15 and the tt target is 150 uV/e- or more.
+     - Sizing-script test of the factor (unbuilt:tool:sizing_script). pulse.gain_uv_per_e at all corners (unbuilt:bench:pulse).
+   * - R2
+     - With the reference's currents the amplifier poles were too slow. A CR constant that met the gain at ss peaked at 249 ns.
+     - high
+     - Cf = Cfs = 3 fF, N = 15, a 200 ns CR constant and plain common-source stages at 350 nA and 180 nA.
+     - Sizing script beside the pulse deck at tt (unbuilt:tool:sizing_script). Pulse deck at ss, 85 C and high C (unbuilt:bench:pulse).
+   * - R3
+     - A nanoampere MRfs passes only its saturation current once OUT has moved a few Ut, so a 4000 e- pulse took 3.4 us to return within 2 %.
+     - high
+     - The MRfs saturation current is sized to remove the 4000 e- charge within 1.2 us at the worst corner. The sizing script reports the large-signal return.
+     - pulse.return_pct at all corners and temperatures (unbuilt:bench:pulse). Sizing-script test of the slew time (unbuilt:tool:sizing_script).
+   * - R4
+     - At 1000 e- the linear lcapy chain gave a third of the gain of a saturating MRfs, so the lcapy and Verilog-A comparisons would fail a correct circuit.
+     - high
+     - The lcapy comparison is made at 100 e-, where the chain is linear. The Verilog-A model saturates its feedback current and is held at 100 e- and 1000 e-.
+     - lcapy comparison test (unbuilt:tool:lcapy_model). Verilog-A comparison test (unbuilt:view:verilog_a_model).
+   * - R5
+     - Comparing OUT with its own later value passes a slow decay and a channel stuck at a rail, which is what precharge_open gives.
+     - high
+     - power.settle_us is measured against an .op with EN high. A channel still more than 5 mV off at the end of the run prints a failing figure.
+     - power.settle_us at all corners (unbuilt:bench:power). The precharge_open fault (unbuilt:fault:precharge_open).
+   * - R6
+     - A 5 nA copy moves a 50 fF filter node by 0.86 V in 8.6 us. The one-shot ends first and the rest settles in milliseconds.
+     - high
+     - Each released node is driven from a replica at about 100 times its current. The one-shot lasts twice the largest C dV/I at ss, high C and -20 C.
+     - power.settle_us at ss and -20 C (unbuilt:bench:power). The same case in the crossing study (unbuilt:study:corner_crossings).
+   * - R7
+     - With its bias copy unchanged, a 4 times wider MRfs returns faster, so baseline_return cannot catch resistor_width_x4.
+     - high
+     - The entry stays as a listed miss with this reason. resistor_width_x4_gain plants the same patch against the gain row once a simulation shows that it fails there.
+     - Faults check of ``signoff run signoff/channel.toml`` with both entries (unbuilt:fault:resistor_width_x4, unbuilt:fault:resistor_width_x4_gain).
+   * - R8
+     - The first branch table left out the ITH input and the PMOS load bias. A plain DOUT inverter alone draws 1.56 uA at 1 MHz, which a no-charge row cannot see.
+     - high
+     - A full branch table, a current-starved DOUT driver, and the train_current row on the 1 MHz train.
+     - power.active_ua (unbuilt:bench:power). train.supply_ua (unbuilt:bench:train).
+   * - R9
+     - NMOS followers on an OUT baseline of one NMOS gate-source voltage have no headroom. ITH in the signal follower makes the threshold negative, so DOUT stays high.
+     - medium
+     - PMOS followers with the ITH copy in the reference follower Md1, and a comparator input range that covers OUT plus 0.9 V.
+     - Schematic test that DOUT is low at zero charge and high at 1000 e- at all corners (unbuilt:channel:discriminator_schematic).
+   * - R10
+     - The preamplifier input is a single device, so the channel entry of pair_off_centroid could not be planted and its row would block release.
+     - medium
+     - The comparator's differential input pair is drawn common-centroid and carries the fault.
+     - pair_off_centroid entry in channel.toml with the channel layout (unbuilt:channel:layout, unbuilt:fault:pair_off_centroid).
+   * - R11
+     - At the first landing the channel fault rows and the centroid fault row cover no failing item, and signoff fails such a row.
+     - high, fixed in the plan's wording
+     - The project's pending list holds only the locked rows over an item failing now and the rows of unbuilt parts. A dropped row may return when its item fails again.
+     - Lock check of ``signoff run signoff/primitives.toml``, in CI now. The channel configuration gets the same check once it exists (unbuilt:channel:preamp_shaper_schematic).
+   * - R12
+     - Pulling the mirror gates to VSS leaves the IBIAS diode in place, so in power-down the pins sink IBIAS and ITH against the 5 nA row.
+     - medium
+     - A series switch opens the diode in power-down, so the pins rise towards VDD and draw nothing.
+     - power.off_na at all corners (unbuilt:bench:power).
+   * - R13
+     - About 130 ngspice processes spend 13 to 37 CPU minutes reading the kit's models alone, against 60 minutes on two cores.
+     - medium
+     - Five decks that share runs, one transient per mismatch sample, a capped sweep and a measured budget.
+     - doc/ci_budget.md, measured with CI held to two cores, and the CI wall time of each landing. In place now.
+   * - R14
+     - The whole channel layout with all binding figures after extraction, and three next-release blocks in one step, do not fit a three-hour step.
+     - medium
+     - The channel layout is split over two steps, and each next-release block is a step of its own.
+     - The architecture, section "Order of work". No test applies.
+   * - R15
+     - The continuous reset holds each amplifier output at one gate-source voltage, below the source of a cascode, so a cascode sits in triode and the stage has no gain.
+     - high
+     - Plain common-source stages. If more loop gain is needed, the feedback is taken from a source follower.
+     - Pulse deck on the schematic (unbuilt:bench:pulse). Schematic test that the amplifier devices are in saturation at all corners (unbuilt:channel:preamp_shaper_schematic).
+   * - R16
+     - No single transistor resistor returns a 4000 e- pulse in time. In weak inversion it slews for about 27 CR constants, and in strong inversion 67 MOhm needs about 1 mm of gate.
+     - high
+     - Limiting devices with a knee 0.1 to 0.2 V above the baseline remove most of a large pulse and MRfs returns the rest. The knee and CR constant are traded against the 1000 e- gain.
+     - pulse.return_pct and pulse.gain_uv_per_e at all corners (unbuilt:bench:pulse). Sizing-script test of the knee (unbuilt:tool:sizing_script).
+   * - R17
+     - At 1 MHz the mean signal current of 160 pA is 1600 times the leakage that biases Mf. If Mf must rise about 0.29 V to carry it, the input device leaves saturation.
+     - medium
+     - Mf's operating current and the preamplifier's output range are sized for the mean signal current of the 1 MHz train.
+     - train.missed and train.supply_ua at all corners (unbuilt:bench:train).
+
+Second review
+-------------
+
+These cases were decided by short ngspice runs on the kit's models at tt, 27 C and 3.3 V, with pfet_g5v0d10v5 followers of w = 1 um and l = 4 um and their n-wells at VDD. The decks and their notes are in study/review2, and each runs there with ``ngspice -b`` after the kit's spinit is copied to .spiceinit. The gain used is the plan's 170 uV/e-.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 22 26 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Result
+     - Covered by
+   * - C1
+     - After the one-shot the reference holds a replica's voltage. The replica, shaper and follower devices differ by 15 to 20 mV against a threshold of about 25 mV, so the threshold can be near zero until the baseline filter settles.
+     - medium
+     - The reference node is precharged through Md1 itself with the filter resistor bypassed, so no replica enters the threshold, and ITH is raised as in C3 (unbuilt:channel:discriminator_schematic).
+     - Holds in part. The threshold is 33.8 mV. One follower's gate-source voltage has a sigma of 5.6 mV, three such devices 9.7 mV and the follower pair 7.2 mV, over 40 samples with seed 5 (``ngspice -b c1_threshold_mismatch.sp``).
+     - Offset deck with its staircase begun right after the one-shot (unbuilt:bench:offset). power.settle_us (unbuilt:bench:power).
+   * - C2
+     - Md1 at 40 nA on 10 fF slews at 4 V/us, faster than a 1000 e- pulse, so it follows the pulse instead of clipping it. At 1 MHz the baseline filter rises by about 70 mV.
+     - high
+     - Md1 must slew slower than the pulse so that it clips, as in the reference design (Monolithic Active Pixel Matrix with Binary Counters in an SOI Process, section "Pixel Design"), for example with the filter capacitance at its source (unbuilt:channel:discriminator_schematic).
+     - Holds. The output peak is 95 % (triangle) and 98 % (CR-RC2 shape) of its 137.7 mV static response. Over a 1 us period its mean sits 54.9 mV (triangle) and 32.8 mV (CR-RC2 shape) above its baseline (``ngspice -b c2_baseline_train.sp``).
+     - train.missed at all corners, with the reference rise printed beside it (unbuilt:bench:train).
+   * - C3
+     - ITH = 20 nA gives a threshold of n Ut ln 2, about 25 mV or 150 e-, far below a threshold of 570 e- (97 mV).
+     - medium
+     - ITH is set from the followers' simulated transfer in the sizing script, and the branch table carries the extra current (unbuilt:tool:sizing_script, unbuilt:channel:discriminator_schematic).
+     - Holds, at 245 e- rather than 150 e-. At ITH = 20 nA OUT must rise 41.6 mV to trip. ITH = 66 nA gives 97 mV, for 92 nA more supply current (``ngspice -b c3_threshold_current.sp``).
+     - Offset deck around the nominal threshold (unbuilt:bench:offset). DOUT schematic test (unbuilt:channel:discriminator_schematic).
