@@ -1,5 +1,5 @@
 from .cell import Box, Device
-from .geometry import cut_column, cut_row
+from .geometry import cut_column
 from . import tech
 
 MODELS = {
@@ -15,6 +15,7 @@ SD_WIDTH = CUT + 2 * R("licon.5c")          # contacted source or drain column
 GATE_CONTACT_GAP = 300                       # diffusion edge to gate contact; keeps met1.2 to the columns
 BOTTOM_CONTACT_GAP = R("licon.9+psdm.5a")    # diffusion edge to a dummy's gate contact
 BUS_GAP = 300                                # diffusion edge to the source bus
+GATE_PAD = (290, 350)                        # met1 pad around the gate mcon, large enough for met1.6
 
 
 def _column_center(index, pitch):
@@ -31,6 +32,7 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     """
     drain, gate, source, body = nets
     pitch = l + SD_WIDTH
+    middle = l // (2 * tech.GRID) * tech.GRID
     ends = 1 if dummies else 0
     columns = nf + 1 + 2 * ends
     implant = "nsdm" if kind == "nfet" else "psdm"
@@ -65,14 +67,16 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     for finger in real:
         x0 = finger * pitch + SD_WIDTH
         cell.add("poly", Box(x0, -R("poly.8"), x0 + l, bar.y0))
-        cell.add("licon1", Box(x0 + l // 2 - HALF_CUT, gate_y0, x0 + l // 2 + HALF_CUT, gate_y1))
-    first = ends * pitch + SD_WIDTH + l // 2 - HALF_CUT
-    last = (ends + nf - 1) * pitch + SD_WIDTH + l // 2 + HALF_CUT
+        cell.add("licon1", Box(x0 + middle - HALF_CUT, gate_y0, x0 + middle + HALF_CUT, gate_y1))
+    first = ends * pitch + SD_WIDTH + middle - HALF_CUT
+    last = (ends + nf - 1) * pitch + SD_WIDTH + middle + HALF_CUT
     cell.add("npc", Box(first, gate_y0, last, gate_y1).grow(D["npc_over_contact"]))
     tap_x = _column_center(ends, pitch)
     cell.add("li1", Box(tap_x - HALF_CUT, gate_y0, last + R("li.5"), gate_y1))
     cell.add("mcon", Box(tap_x - HALF_CUT, gate_y0, tap_x + HALF_CUT, gate_y1))
-    gate_pad = cell.add("met1", Box(tap_x - 145, gate_y0 - R("met1.5") - 30, tap_x + 145, gate_y1 + R("met1.5") + 30))
+    pad_center = (gate_y0 + gate_y1) // 2
+    gate_pad = cell.add("met1", Box(tap_x - GATE_PAD[0] // 2, pad_center - GATE_PAD[1] // 2,
+                                    tap_x + GATE_PAD[0] // 2, pad_center + GATE_PAD[1] // 2))
 
     # DUMMY FINGERS
     # Each dummy gate ends in a contact below the diffusion, and one li1 bar
@@ -83,7 +87,7 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
         for finger, inner in ((0, 1), (columns - 2, columns - 2)):
             x0 = finger * pitch + SD_WIDTH
             cell.add("poly", Box(x0, pad_y0 - R("licon.8a"), x0 + l, w + R("poly.8")))
-            contact = cell.add("licon1", Box(x0 + l // 2 - HALF_CUT, pad_y0, x0 + l // 2 + HALF_CUT, pad_y1))
+            contact = cell.add("licon1", Box(x0 + middle - HALF_CUT, pad_y0, x0 + middle + HALF_CUT, pad_y1))
             cell.add("npc", contact.grow(D["npc_over_contact"]))
             left = _column_center(finger, pitch) - HALF_CUT
             right = _column_center(finger + 1, pitch) + HALF_CUT
