@@ -28,7 +28,7 @@ The kit computes its corner shift of the threshold from an instance's w, which i
 
 ## Results
 
-devices.id_error_pct is the absolute difference in % between the drain current of the extracted cell (parasitics "rc") and the kit reference, at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), with the body at the source. The limit is 2 %. The figures below come from `signoff run signoff/primitives.toml` at commit 08ebd52, run by .ci/run on a clean clone held to two cores.
+devices.id_error_pct is the absolute difference in % between the drain current of the extracted cell (parasitics "rc") and the kit reference, at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), with the body at the source. The limit is 2 %. The figures below come from `signoff run signoff/primitives.toml` at commit 0ab6200, run by .ci/run on a clean clone held to two cores.
 
 | Cell | tt | ss | ff |
 | --- | --- | --- | --- |
