@@ -84,7 +84,7 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     if dummies:
         pad_y1 = -BOTTOM_CONTACT_GAP
         pad_y0 = pad_y1 - CUT
-        for finger, inner in ((0, 1), (columns - 2, columns - 2)):
+        for finger in (0, columns - 2):
             x0 = finger * pitch + SD_WIDTH
             cell.add("poly", Box(x0, pad_y0 - R("licon.8a"), x0 + l, w + R("poly.8")))
             contact = cell.add("licon1", Box(x0 + middle - HALF_CUT, pad_y0, x0 + middle + HALF_CUT, pad_y1))
