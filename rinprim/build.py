@@ -5,7 +5,7 @@ from pathlib import Path
 from . import params
 from .cell import Cell
 from .devices import draw_mos
-from .lef import write_lef
+from .lef import write_lefs
 from .netlist import subckt
 from .rings import draw_ring
 
@@ -23,27 +23,6 @@ def draw(values):
     return cell
 
 
-def build_cell(values, out, source):
-    """Write a cell's GDS, netlist and LEF together, or none of them."""
-    out = Path(out)
-    name = values["cell"]
-    staging = out / ".staging" / name
-    shutil.rmtree(staging, ignore_errors=True)
-    staging.mkdir(parents=True)
-    try:
-        cell = draw(values)
-        cell.write_gds(staging / f"{name}.gds")
-        (staging / f"{name}.spice").write_text(subckt(cell, source))
-        write_lef(name, staging / f"{name}.gds", staging / f"{name}.lef")
-        for folder, suffix in VIEWS:
-            (out / folder).mkdir(parents=True, exist_ok=True)
-        for folder, suffix in VIEWS:
-            os.replace(staging / f"{name}.{suffix}", out / folder / f"{name}.{suffix}")
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
-    return cell
-
-
 def build(paths, out, only=None):
     """Check every case file first, so that a bad one leaves every output untouched."""
     sets = [(path, values) for path in paths for values in params.load(path)]
@@ -52,10 +31,31 @@ def build(paths, out, only=None):
         if values["cell"] in seen:
             raise params.ParamError(path, values["cell"], "cell", f"the name is used in {seen[values['cell']]} too")
         seen[values["cell"]] = path
-    built = []
-    for path, values in sets:
-        if only and values["cell"] not in only:
-            continue
-        build_cell(values, out, Path(path).as_posix())
-        built.append(values["cell"])
-    return built
+    chosen = [(path, values) for path, values in sets if not only or values["cell"] in only]
+
+    # STAGE EVERY CELL
+    # Nothing is placed until every cell of the build has its three views. A
+    # draw or LEF failure then leaves the old outputs as they were.
+    out = Path(out)
+    staging = out / ".staging"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    try:
+        jobs = []
+        for path, values in chosen:
+            name = values["cell"]
+            cell = draw(values)
+            cell.write_gds(staging / f"{name}.gds")
+            (staging / f"{name}.spice").write_text(subckt(cell, Path(path).as_posix()))
+            jobs.append((name, staging / f"{name}.gds", staging / f"{name}.lef"))
+        write_lefs(jobs)
+
+        # PLACE THE VIEWS
+        for folder, suffix in VIEWS:
+            (out / folder).mkdir(parents=True, exist_ok=True)
+        for name, gds, lef in jobs:
+            for folder, suffix in VIEWS:
+                os.replace(staging / f"{name}.{suffix}", out / folder / f"{name}.{suffix}")
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return [name for name, gds, lef in jobs]

@@ -1,6 +1,9 @@
+import subprocess
+
 import pytest
 
 from rinprim import build as builder
+from rinprim import lef
 from rinprim.__main__ import main
 from rinprim.lef import LefError
 
@@ -49,14 +52,14 @@ def test_failed_view_leaves_no_part_of_the_cell(tmp_path, monkeypatch):
     main(["build", str(case), "--out", str(out), "--cell", "first"])
     before = {path: path.read_bytes() for path in views(out, "first")}
 
-    def broken(cell, gds, lef, kit_name="sky130A"):
-        raise LefError(f"{cell}: Magic wrote no LEF")
+    def broken(jobs, kit_name="sky130A"):
+        raise LefError(f"{jobs[-1][0]}: Magic wrote no LEF")
 
-    monkeypatch.setattr(builder, "write_lef", broken)
+    monkeypatch.setattr(builder, "write_lefs", broken)
     assert main(["build", str(case), "--out", str(out)]) == 1
     assert {path: path.read_bytes() for path in views(out, "first")} == before
     assert not any(path.exists() for path in views(out, "second"))
-    assert not (out / ".staging" / "second").exists()
+    assert not (out / ".staging").exists()
 
 
 def test_same_cell_in_two_files(tmp_path):
@@ -66,3 +69,116 @@ def test_same_cell_in_two_files(tmp_path):
         (tmp_path / folder / "devices.yaml").write_text(CASES)
     with pytest.raises(builder.params.ParamError, match="used in"):
         builder.build([tmp_path / "a/devices.yaml", tmp_path / "b/devices.yaml"], tmp_path / "out")
+
+
+# ONE MAGIC PER BUILD
+def stage(tmp_path, names):
+    case = tmp_path / "devices.yaml"
+    case.write_text(CASES)
+    sets = {values["cell"]: values for values in builder.params.load(case)}
+    jobs = []
+    for name in names:
+        gds = tmp_path / f"{name}.gds"
+        builder.draw(sets[name]).write_gds(gds)
+        jobs.append((name, gds, tmp_path / f"{name}.lef"))
+    return jobs
+
+
+def test_build_starts_magic_once(tmp_path, monkeypatch):
+    case = tmp_path / "devices.yaml"
+    case.write_text(CASES)
+    calls = []
+    run = subprocess.run
+
+    def counted(command, *args, **kwargs):
+        if command[0] == "magic":
+            calls.append(command)
+        return run(command, *args, **kwargs)
+
+    monkeypatch.setattr(lef.subprocess, "run", counted)
+    assert builder.build([case], tmp_path / "out") == ["first", "second"]
+    assert len(calls) == 1
+    for name in ("first", "second"):
+        assert all(path.stat().st_size > 0 for path in views(tmp_path / "out", name))
+
+
+def test_garbled_gds_names_only_its_cell(tmp_path):
+    jobs = stage(tmp_path, ["first", "second"])
+    (tmp_path / "first.gds").write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(LefError) as error:
+        lef.write_lefs(jobs)
+    assert error.value.cells == ("first",)
+    assert str(error.value).split("\n")[1].startswith("first: ")
+    assert not (tmp_path / "first.lef").exists()
+    assert (tmp_path / "second.lef").stat().st_size > 0
+
+
+def test_truncated_gds_fails_its_cell(tmp_path):
+    jobs = stage(tmp_path, ["first", "second"])
+    gds = tmp_path / "second.gds"
+    gds.write_bytes(gds.read_bytes()[:1000])
+    with pytest.raises(LefError, match=r"\nsecond: Error while reading cell") as error:
+        lef.write_lefs(jobs)
+    assert error.value.cells == ("second",)
+    assert (tmp_path / "first.lef").stat().st_size > 0
+
+
+def test_missing_magic_fails(tmp_path, monkeypatch):
+    jobs = stage(tmp_path, ["first"])
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(LefError, match="cannot start Magic"):
+        lef.write_lefs(jobs)
+
+
+def test_magic_time_out_fails(tmp_path, monkeypatch):
+    jobs = stage(tmp_path, ["first", "second"])
+    seen = []
+
+    def slow(command, *args, **kwargs):
+        seen.append(kwargs["timeout"])
+        raise subprocess.TimeoutExpired(command, kwargs["timeout"])
+
+    monkeypatch.setattr(lef.subprocess, "run", slow)
+    with pytest.raises(LefError, match="did not finish 2 LEFs"):
+        lef.write_lefs(jobs)
+    assert seen == [lef.TIMEOUT + 2 * lef.TIMEOUT_PER_CELL]
+
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(LefError, match="kit nokit"):
+        lef.write_lefs(stage(tmp_path, ["first"]), kit_name="nokit")
+
+
+def test_failed_lef_in_a_build_writes_no_view(tmp_path, monkeypatch):
+    case = tmp_path / "devices.yaml"
+    case.write_text(CASES)
+    out = tmp_path / "out"
+    assert main(["build", str(case), "--out", str(out), "--cell", "first"]) == 0
+    for path in views(out, "first"):
+        path.write_bytes(b"earlier " + path.name.encode())
+    before = {path: path.read_bytes() for path in out.rglob("*") if path.is_file()}
+    write_gds = builder.Cell.write_gds
+
+    def garbled(cell, path):
+        write_gds(cell, path)
+        if cell.name == "second":
+            path.write_bytes(b"not a GDS file")
+
+    monkeypatch.setattr(builder.Cell, "write_gds", garbled)
+    assert main(["build", str(case), "--out", str(out)]) == 1
+    assert {path: path.read_bytes() for path in out.rglob("*") if path.is_file()} == before
+    assert not (out / ".staging").exists()
+
+
+@pytest.mark.parametrize("script, message", [("exit 3", "exited with status 3"),
+                                             ("exit 0", "stopped before the last cell")])
+def test_magic_that_does_no_work_fails(tmp_path, monkeypatch, script, message):
+    jobs = stage(tmp_path, ["first"])
+    magic = tmp_path / "bin" / "magic"
+    magic.parent.mkdir()
+    magic.write_text(f"#!/bin/sh\n{script}\n")
+    magic.chmod(0o755)
+    monkeypatch.setenv("PATH", str(magic.parent))
+    with pytest.raises(LefError, match=message):
+        lef.write_lefs(jobs)

@@ -19,7 +19,7 @@ make test   # make, the unit tests, the own layout checks, signoff run, and the 
 | --- | --- |
 | `signoff` | The project's sign-off: DRC in Magic and KLayout, LVS, extraction, LEF, originality, the family decks and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. |
 | SKY130 kit (sky130A) under `$PDK_ROOT` | Layer map, rules, Magic technology and device models. `PDK_ROOT` defaults to /opt/pdk. |
-| Magic | LEF of every cell (`lef write -hide`) |
+| Magic | LEF of every cell (`lef write -hide`), one process for the whole build |
 | ngspice, netgen | Run by `signoff` |
 | Python 3.9 or later with the klayout module | Drawing (gdstk, PyYAML) and the own layout checks (klayout.db) |
 
@@ -55,7 +55,7 @@ This writes build/gds/CELL.gds, build/spice/CELL.spice and build/lef/CELL.lef fo
   dummies: true     # default false
 ```
 
-A missing or unknown key, a length off the 5 nm grid or below its rule, and YAML that cannot be read stop the build with one message that names the file, the cell, the key and the rule. Every file is checked before anything is drawn, and a cell's three views are written together or not at all.
+A missing or unknown key, a length off the 5 nm grid or below its rule, and YAML that cannot be read stop the build with one message that names the file, the cell, the key and the rule. Every file is checked before anything is drawn. The views are placed only when every cell of the build has all three, so a cell that fails to draw or to get its LEF leaves every earlier output as it was. The Magic run that writes the LEFs times out after 60 s plus 10 s per cell.
 
 After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.toml and benches/devices.sp, and a unit test fails while they are stale.
 
