@@ -38,7 +38,7 @@ check-rings: cells
 	$(PYTHON) -m rinprim.checks.rings $$($(PYTHON) -m rinprim list --gds build $(CASES))
 
 # TESTS AND SIGN-OFF
-unit: deps
+unit: cells
 	$(PYTHON) -m pytest -q tests
 
 test: all

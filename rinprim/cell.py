@@ -51,7 +51,7 @@ class Device:
     name: str
     model: str
     nets: tuple  # drain gate source body
-    w: int
+    w: int       # one finger
     l: int
     nf: int
 

@@ -11,15 +11,30 @@ R = tech.rule
 D = tech.DRAWING
 CUT = R("licon.1")
 HALF_CUT = CUT // 2
-SD_WIDTH = CUT + 2 * R("licon.5c")          # contacted source or drain column
+SHORT_GATE = 1000                            # shorter multi-finger gates get a cut column beside each gate
+
+# Magic reads an array of cuts at exactly licon.2 in both directions as one
+# contact with a single node, which extracts higher than separate columns. The
+# two columns are placed 10 nm further apart to keep them separate.
+STRIP_PITCH = CUT + R("licon.2") + 10
 GATE_CONTACT_GAP = 300                       # diffusion edge to gate contact; keeps met1.2 to the columns
 BOTTOM_CONTACT_GAP = R("licon.9+psdm.5a")    # diffusion edge to a dummy's gate contact
 BUS_GAP = 300                                # diffusion edge to the source bus
 GATE_PAD = (290, 350)                        # met1 pad around the gate mcon, large enough for met1.6
 
 
-def _column_center(index, pitch):
-    return index * pitch + SD_WIDTH // 2
+def strips(l, nf):
+    """Cut columns in each source and drain column.
+
+    A column between two fingers carries the current of both. Where the gate
+    is short enough for that to shift the drain current, each finger gets a
+    cut column of its own beside its gate.
+    """
+    return 2 if nf > 1 and l < SHORT_GATE else 1
+
+
+def column_width(count):
+    return CUT + (count - 1) * STRIP_PITCH + 2 * R("licon.5c")
 
 
 def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G", "S", "B")):
@@ -31,24 +46,28 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     through li1 to the column next to it, so it carries no current.
     """
     drain, gate, source, body = nets
-    pitch = l + SD_WIDTH
+    count = strips(l, nf)
+    sd_width = column_width(count)
+    pitch = l + sd_width
     middle = l // (2 * tech.GRID) * tech.GRID
     ends = 1 if dummies else 0
     columns = nf + 1 + 2 * ends
     implant = "nsdm" if kind == "nfet" else "psdm"
 
     # DIFFUSION AND IMPLANTS
-    diff = cell.add("diff", Box(0, 0, (columns - 1) * pitch + SD_WIDTH, w))
+    diff = cell.add("diff", Box(0, 0, (columns - 1) * pitch + sd_width, w))
     cell.add(implant, diff.grow(D["implant_over_diff"]))
     if kind == "nfet":
         cell.add("hvntm", diff.grow(D["hvntm_over_diff"]))
 
     # SOURCE AND DRAIN COLUMNS
     li_columns, m1_columns = {}, {}
-    for index in range(columns):
-        x = _column_center(index, pitch)
-        contacts = cut_column(cell, "licon1", x, R("licon.5c"), w - R("licon.5c"), CUT, R("licon.2"), odd=True)
-        li = Box(x - HALF_CUT, contacts.y0 - R("li.5"), x + HALF_CUT, contacts.y1 + R("li.5"))
+    centers = [index * pitch + sd_width // 2 for index in range(columns)]
+    offsets = [(2 * strip - count + 1) * STRIP_PITCH // 2 for strip in range(count)]
+    for index, x in enumerate(centers):
+        for offset in offsets:
+            contacts = cut_column(cell, "licon1", x + offset, R("licon.5c"), w - R("licon.5c"), CUT, R("licon.2"), odd=True)
+        li = Box(x + offsets[0] - HALF_CUT, contacts.y0 - R("li.5"), x + offsets[-1] + HALF_CUT, contacts.y1 + R("li.5"))
         li_columns[index] = li
         outer = index < ends or index >= columns - ends
         if outer:
@@ -61,17 +80,17 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     real = range(ends, ends + nf)
     gate_y0 = w + GATE_CONTACT_GAP
     gate_y1 = gate_y0 + CUT
-    bar = Box(ends * pitch + SD_WIDTH, gate_y0 - R("licon.8a"),
-              (ends + nf - 1) * pitch + SD_WIDTH + l, gate_y1 + R("licon.8a"))
+    bar = Box(ends * pitch + sd_width, gate_y0 - R("licon.8a"),
+              (ends + nf - 1) * pitch + sd_width + l, gate_y1 + R("licon.8a"))
     cell.add("poly", bar)
     for finger in real:
-        x0 = finger * pitch + SD_WIDTH
+        x0 = finger * pitch + sd_width
         cell.add("poly", Box(x0, -R("poly.8"), x0 + l, bar.y0))
         cell.add("licon1", Box(x0 + middle - HALF_CUT, gate_y0, x0 + middle + HALF_CUT, gate_y1))
-    first = ends * pitch + SD_WIDTH + middle - HALF_CUT
-    last = (ends + nf - 1) * pitch + SD_WIDTH + middle + HALF_CUT
+    first = ends * pitch + sd_width + middle - HALF_CUT
+    last = (ends + nf - 1) * pitch + sd_width + middle + HALF_CUT
     cell.add("npc", Box(first, gate_y0, last, gate_y1).grow(D["npc_over_contact"]))
-    tap_x = _column_center(ends, pitch)
+    tap_x = centers[ends]
     cell.add("li1", Box(tap_x - HALF_CUT, gate_y0, last + R("li.5"), gate_y1))
     cell.add("mcon", Box(tap_x - HALF_CUT, gate_y0, tap_x + HALF_CUT, gate_y1))
     pad_center = (gate_y0 + gate_y1) // 2
@@ -85,12 +104,12 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
         pad_y1 = -BOTTOM_CONTACT_GAP
         pad_y0 = pad_y1 - CUT
         for finger in (0, columns - 2):
-            x0 = finger * pitch + SD_WIDTH
+            x0 = finger * pitch + sd_width
             cell.add("poly", Box(x0, pad_y0 - R("licon.8a"), x0 + l, w + R("poly.8")))
             contact = cell.add("licon1", Box(x0 + middle - HALF_CUT, pad_y0, x0 + middle + HALF_CUT, pad_y1))
             cell.add("npc", contact.grow(D["npc_over_contact"]))
-            left = _column_center(finger, pitch) - HALF_CUT
-            right = _column_center(finger + 1, pitch) + HALF_CUT
+            left = centers[finger] - HALF_CUT
+            right = centers[finger + 1] + HALF_CUT
             cell.add("li1", Box(left, pad_y0, right, pad_y1))
             for index in (finger, finger + 1):
                 li_columns[index] = Box(li_columns[index].x0, pad_y0, li_columns[index].x1, li_columns[index].y1)
@@ -115,4 +134,4 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     cell.port(drain, "met1", drain_bus)
     cell.port(gate, "met1", gate_pad)
     cell.port(source, "met1", source_bus)
-    cell.devices.append(Device("M1", MODELS[kind], (drain, gate, source, body), w * nf, l, nf))
+    cell.devices.append(Device("M1", MODELS[kind], (drain, gate, source, body), w, l, nf))

@@ -5,13 +5,14 @@ from . import tech
 def cut_positions(low, high, size, space, odd=False):
     """Lower edges of as many cuts as fit in [low, high], centred on the grid.
 
-    With odd set, the count is rounded down to an odd number so that one cut
-    sits at the middle.
+    With odd set, a count of four or more is rounded down to an odd number so
+    that one cut sits at the middle. Two cuts are kept, because they still
+    extract lower than the single middle cut.
     """
     if high - low < size:
         raise DrawError(f"no room for a {size} nm cut in {high - low} nm")
     count = (high - low - size) // (size + space) + 1
-    if odd and count % 2 == 0:
+    if odd and count % 2 == 0 and count > 2:
         count -= 1
     used = count * size + (count - 1) * space
     start = low + (high - low - used) // 2 // tech.GRID * tech.GRID

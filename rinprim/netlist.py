@@ -7,8 +7,13 @@ def subckt(cell, source=None):
     if source:
         lines.append(f"* {cell.name}, written by rinprim from {source}")
     lines.append(f".subckt {cell.name} {' '.join(cell.port_names())}")
+    # FINGERS
+    # Each kit device is written as single fingers with m, the form that Magic
+    # extracts. With nf the kit shifts a corner's threshold by the whole width,
+    # and ngspice finds no model bin where w / nf rounds below the bin's edge
+    # (w = 2.1 um, nf = 5).
     for device in cell.devices:
         nets = " ".join(device.nets)
-        lines.append(f"X{device.name} {nets} {device.model} w={_um(device.w)} l={_um(device.l)} nf={device.nf}")
+        lines.append(f"X{device.name} {nets} {device.model} w={_um(device.w)} l={_um(device.l)} nf=1 m={device.nf}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

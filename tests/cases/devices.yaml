@@ -84,3 +84,44 @@
   l: 4
   nf: 8
   dummies: true
+
+- cell: rin_nfet_w0p42_l0p5_nf12_dummies
+  device: nfet
+  w: 0.42
+  l: 0.5
+  nf: 12
+  dummies: true
+
+- cell: rin_nfet_w0p42_l0p5_nf5
+  device: nfet
+  w: 0.42
+  l: 0.5
+  nf: 5
+
+- cell: rin_nfet_w0p5_l0p5_nf4_dummies
+  device: nfet
+  w: 0.5
+  l: 0.5
+  nf: 4
+  dummies: true
+
+- cell: rin_nfet_w5_l0p5_nf12_dummies
+  device: nfet
+  w: 5
+  l: 0.5
+  nf: 12
+  dummies: true
+
+- cell: rin_nfet_w0p8_l1_nf12_dummies
+  device: nfet
+  w: 0.8
+  l: 1
+  nf: 12
+  dummies: true
+
+- cell: rin_pfet_w0p8_l0p5_nf6_dummies
+  device: pfet
+  w: 0.8
+  l: 0.5
+  nf: 6
+  dummies: true
