@@ -138,3 +138,33 @@ These cases were decided by short ngspice runs on the kit's models at tt, 27 C a
      - ITH is set from the followers' simulated transfer in the sizing script, and the branch table carries the extra current (unbuilt:tool:sizing_script, unbuilt:channel:discriminator_schematic).
      - Holds, at 245 e- rather than 150 e-. At ITH = 20 nA OUT must rise 41.6 mV to trip. ITH = 66 nA gives 97 mV, for 92 nA more supply current (``ngspice -b c3_threshold_current.sp``).
      - Offset deck around the nominal threshold (unbuilt:bench:offset). DOUT schematic test (unbuilt:channel:discriminator_schematic).
+
+Device library
+--------------
+
+These findings came from building device cells outside the sweep and judging them with ``signoff run signoff/primitives.toml``. The figures are device_current at ff unless a row says otherwise, and the scan is the one in study/contact_strips.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A column between two fingers carries both currents through one cut column. Narrow multi-finger nfets at l = 0.5 um missed the 2 % limit (2.22 % with twelve fingers of 0.42 um, 2.19 % with five), and 27 of the 84 cells of the scan missed it, all at l = 0.5 um and up to 3.93 %.
+     - high
+     - Every source and drain column of a device with two or more fingers and l under 1 um holds a cut column beside each gate, 0.18 um apart so that Magic keeps them separate.
+     - device_current in ``signoff run signoff/primitives.toml`` on the three cells that missed and three more at the rule's edges (1.49 % at worst). ``test_cut_columns_beside_each_gate`` in tests/test_devices.py, at l = 0.995 um and 1 um and with one finger.
+   * - D2
+     - Rounding every cut count down to an odd number left one cut in fingers of 0.63 um to 0.965 um. A single 0.965 um nfet finger gave 2.28 %.
+     - medium
+     - Two cuts are kept, and counts of four or more are still rounded down to an odd number.
+     - ``test_cuts_per_column`` in tests/test_devices.py, at 0.62, 0.63, 0.965, 0.97, 1.305 and 1.31 um. The scan in study/contact_strips (1.43 % for that finger now).
+   * - D3
+     - A cell netlist written as one instance with nf fails in ngspice where w / nf rounds below the smallest model bin (w = 2.1 um, nf = 5), and at ss and ff it differs from its own extraction by up to 9.6 % (study/nf_form).
+     - medium
+     - Cell netlists are written in finger form, w per finger with nf = 1 and m fingers, as the devices deck writes its kit reference.
+     - ``test_schematics_match_their_reference_and_a_doubled_device_is_seen`` in tests/test_devices_deck.py, which runs the devices deck on every swept schematic with ``signoff sim``. ``test_netlist_is_written_as_fingers`` in tests/test_devices.py.

@@ -22,4 +22,4 @@ The .spiceinit matters because it sets ngbehavior=hsa, under which w is the tota
 We draw the consequences in two places:
 
 - The devices deck writes its kit reference as nf single fingers (m = nf), so that devices.id_error_pct measures the layout and not this model effect.
-- A schematic that writes a multi-finger kit device as one instance with nf will disagree with its own extraction by this much at ss and ff. The channel netlist must write such devices in the finger form, w per finger with m, to keep its schematic and extracted simulations comparable.
+- A schematic that writes a multi-finger kit device as one instance with nf will disagree with its own extraction by this much at ss and ff. The channel netlist must write such devices in the finger form, w per finger with m, to keep its schematic and extracted simulations comparable. The cell netlists of the library are written that way.
