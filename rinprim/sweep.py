@@ -53,7 +53,7 @@ def devices_deck(sets):
             f"Vcell{index} {drain} cell{index} 0",
             f"Xcell{index} cell{index} {gate} {source} {source} {values['cell']}",
             f"Vkit{index} {drain} kit{index} 0",
-            f"Xkit{index} kit{index} {gate} {source} {source} {MODELS[values['device']]} w={w:g} l={l:g} nf=1 m={nf}",
+            f"Xkit{index} kit{index} {gate} {source} {source} {MODELS[values['device']]} w={w:g} l={l:g} nf=1 mult={nf} m={nf}",
         ]
         measures += [
             f"let error{index} = 100 * abs(i(Vcell{index}) / i(Vkit{index}) - 1)",

@@ -30,7 +30,7 @@ def test_every_view_is_written(tmp_path):
     assert main(["build", str(case), "--out", str(tmp_path / "out")]) == 0
     for name in ("first", "second"):
         assert all(path.is_file() for path in views(tmp_path / "out", name))
-    assert "sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 m=2" in (tmp_path / "out/spice/second.spice").read_text()
+    assert "sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 mult=2 m=2" in (tmp_path / "out/spice/second.spice").read_text()
 
 
 def test_bad_case_writes_nothing(tmp_path, capsys):

@@ -73,4 +73,4 @@ def test_netlist_is_written_as_fingers(tmp_path):
     cell, _ = device(tmp_path, device="pfet", w=1000, l=4000, nf=8, dummies=True)
     text = subckt(cell)
     assert ".subckt dut D G S VDD" in text
-    assert "XM1 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 m=8" in text
+    assert "XM1 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 mult=8 m=8" in text

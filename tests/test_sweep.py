@@ -32,4 +32,4 @@ def test_kit_reference_is_the_same_size():
     deck = sweep.devices_deck([("devices.yaml", {"cell": "one", "device": "pfet", "w": 2000, "l": 500, "nf": 4,
                                                   "dummies": True, "family": "devices"})])
     assert "Xcell1 cell1 gp sp sp one" in deck
-    assert "Xkit1 kit1 gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 m=4" in deck
+    assert "Xkit1 kit1 gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 mult=4 m=4" in deck
