@@ -142,7 +142,7 @@ These cases were decided by short ngspice runs on the kit's models at tt, 27 C a
 Device library
 --------------
 
-These findings came from building device cells outside the sweep and judging them with ``signoff run signoff/primitives.toml``. The figures are device_current at ff unless a row says otherwise, and the scan is the one in study/contact_strips.
+Rows D1 to D3 came from building device cells outside the sweep and judging them with ``signoff run signoff/primitives.toml``. Their figures are device_current at ff unless a row says otherwise, and the scan is the one in study/contact_strips. Rows D4 to D7 came from a review of the changed plan (finger-form netlists and a cut column beside each short gate) against the specification.
 
 .. list-table::
    :header-rows: 1
@@ -166,5 +166,25 @@ These findings came from building device cells outside the sweep and judging the
    * - D3
      - A cell netlist written as one instance with nf fails in ngspice where w / nf rounds below the smallest model bin (w = 2.1 um, nf = 5), and at ss and ff it differs from its own extraction by up to 9.6 % (study/nf_form).
      - medium
-     - Cell netlists are written in finger form, w per finger with nf = 1 and m fingers, as the devices deck writes its kit reference.
+     - Cell netlists are written in finger form, w per finger with nf = 1 and m fingers, as the devices deck writes its kit reference. mult is written equal to m (D4).
      - ``test_schematics_match_their_reference_and_a_doubled_device_is_seen`` in tests/test_devices_deck.py, which runs the devices deck on every swept schematic with ``signoff sim``. ``test_netlist_is_written_as_fingers`` in tests/test_devices.py.
+   * - D4
+     - A finger-form instance with m but no mult gives its m copies the mismatch of one finger. Eight fingers of 0.42 um by 0.5 um showed a current sigma of 11.5 % against 4.04 % for eight separate fingers (tt_mm, 100 samples).
+     - medium
+     - mult is written equal to m in the cell netlists and the devices deck, which gives 4.14 %. The channel netlist must do the same (unbuilt:channel:preamp_shaper_schematic).
+     - ``ngspice -b finger_mismatch.sp`` in study/finger_mismatch. ``test_netlist_is_written_as_fingers`` in tests/test_devices.py.
+   * - D5
+     - The rule of D1 is decided per device. A pair or mirror whose devices alternate along one diffusion (one finger per half, for example) has columns between two conducting gates of different devices, and a rule per device would leave them with one cut column.
+     - medium
+     - Not built yet. The pair and mirror generators must decide per column, so that every column between two conducting gates of a short-gate row gets a cut column beside each gate, with one cut-count rule for the whole row.
+     - pairs.imbalance_pct and mirrors.ratio_error_pct with the pair and mirror generators (unbuilt:primitive:interdigitated_pair, unbuilt:primitive:common_centroid_pair, unbuilt:primitive:mirror).
+   * - D6
+     - LVS merges parallel fingers by their total width, so a layout that splits a device into other fingers than its netlist (one 2.1 um finger for w = 0.42 um, m = 5) passes LVS although it simulates differently.
+     - low
+     - In the library, the devices deck holds every swept cell against its finger-form reference, and a wrong split moves the current far out of the 2 % limit. In a short ngspice run at Vgs = 1.0 V and Vds = 1.65 V, one 2.1 um finger of l = 0.5 um carried 26.6 % less than five 0.42 um fingers at tt (23.4 % at ss, 30.0 % at ff). The channel layout script must take its finger count and width from the netlist.
+     - device_current in ``signoff run signoff/primitives.toml``. The channel layout step (unbuilt:channel:preamp_shaper_layout).
+   * - D7
+     - The cell netlists give no junction area or perimeter, so a schematic simulation has no drain and source capacitance. The wider columns of D1 add about 0.35 um2 of diffusion per um of finger width to each column.
+     - low
+     - Left open. The channel figures are judged after extraction, where Magic gives ad, as, pd and ps from the drawing.
+     - peaking_time, gain and enc after extraction (unbuilt:bench:pulse, unbuilt:bench:noise).

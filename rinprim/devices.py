@@ -73,7 +73,10 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
         if outer:
             continue
         vias = cut_column(cell, "mcon", x, li.y0, li.y1, CUT, R("mcon.2"), odd=True)
-        half = D["met1_width"] // 2
+
+        # A strap as wide as its li1 halves the drop along a wide finger,
+        # where the strap carries two fingers to the bus.
+        half = max(D["met1_width"], li.width) // 2
         m1_columns[index] = Box(x - half, vias.y0 - R("met1.5"), x + half, vias.y1 + R("met1.5"))
 
     # GATES AND GATE BAR

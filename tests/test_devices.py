@@ -74,3 +74,12 @@ def test_netlist_is_written_as_fingers(tmp_path):
     text = subckt(cell)
     assert ".subckt dut D G S VDD" in text
     assert "XM1 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 mult=8 m=8" in text
+
+
+@pytest.mark.parametrize("l, width", [(500, 520), (1000, 230)])
+def test_strap_covers_its_cut_columns(tmp_path, l, width):
+    cell, _ = device(tmp_path, w=5000, l=l, nf=4)
+    diff = cell.extent("diff")
+    straps = [box for box in cell.boxes["met1"] if box.height > 4000 and diff.x0 < box.x0 < box.x1 < diff.x1]
+    assert len(straps) == 5
+    assert {box.width for box in straps} == {width}

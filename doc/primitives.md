@@ -16,7 +16,7 @@ An nfet sits in a closed p+ substrate ring and a pfet in a closed n-well ring (n
 | VSS | Body and p+ ring (nfet) |
 | VDD | Body and n-well ring (pfet) |
 
-The netlist gives each kit device once, in finger form: w is the width of one finger, nf = 1 and m is the number of fingers (XM1 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 m=5). This is the form that Magic extracts, and LVS matches it after merging the parallel fingers. The section on the kit reference below gives the reasons.
+The netlist gives each kit device once, in finger form: w is the width of one finger, nf = 1, and m and mult are both the number of fingers (XM1 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 mult=5 m=5). This is the form that Magic extracts, and LVS matches it after merging the parallel fingers. The section on the kit reference below gives the reasons for the finger form, and study/finger_mismatch shows that mult is needed for the kit to give m copies the mismatch of m separate fingers.
 
 ## Contacts and Magic's resistance extraction
 
