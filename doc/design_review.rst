@@ -142,7 +142,7 @@ These cases were decided by short ngspice runs on the kit's models at tt, 27 C a
 Device library
 --------------
 
-Rows D1 to D3 came from building device cells outside the sweep and judging them with ``signoff run signoff/primitives.toml``. Their figures are device_current at ff unless a row says otherwise, and the scan is the one in study/contact_strips. Rows D4 to D7 came from a review of the changed plan (finger-form netlists and a cut column beside each short gate) against the specification.
+Rows D1 to D3 and D8 came from building device cells outside the sweep and judging them with ``signoff run signoff/primitives.toml``. Their figures are device_current at ff unless a row says otherwise, and the scan is the one in study/contact_strips. Rows D4 to D7 came from a review of the changed plan (finger-form netlists and a cut column beside each short gate) against the specification.
 
 .. list-table::
    :header-rows: 1
@@ -154,10 +154,10 @@ Rows D1 to D3 came from building device cells outside the sweep and judging them
      - Fix
      - Covered by
    * - D1
-     - A column between two fingers carries both currents through one cut column. Narrow multi-finger nfets at l = 0.5 um missed the 2 % limit (2.22 % with twelve fingers of 0.42 um, 2.19 % with five), and 27 of the 84 cells of the scan missed it, all at l = 0.5 um and up to 3.93 %.
+     - A column between two fingers carries both currents through one cut column. Narrow multi-finger nfets at l = 0.5 um missed the 2 % limit (2.22 % with twelve fingers of 0.42 um, 2.19 % with five), and 32 of the 107 cells of the scan missed it, all at l = 0.5 um or 0.6 um and up to 3.93 %.
      - high
      - Every source and drain column of a device with two or more fingers and l under 1 um holds a cut column beside each gate, 0.18 um apart so that Magic keeps them separate.
-     - device_current in ``signoff run signoff/primitives.toml`` on the three cells that missed and three more at the rule's edges (1.49 % at worst). ``test_cut_columns_beside_each_gate`` in tests/test_devices.py, at l = 0.995 um and 1 um and with one finger.
+     - device_current in ``signoff run signoff/primitives.toml`` on the three cells that missed and three more at the rule's edges (1.36 % at worst). ``test_cut_columns_beside_each_gate`` in tests/test_devices.py, at l = 0.995 um and 1 um and with one finger.
    * - D2
      - Rounding every cut count down to an odd number left one cut in fingers of 0.63 um to 0.965 um. A single 0.965 um nfet finger gave 2.28 %.
      - medium
@@ -188,3 +188,8 @@ Rows D1 to D3 came from building device cells outside the sweep and judging them
      - low
      - Left open. The channel figures are judged after extraction, where Magic gives ad, as, pd and ps from the drawing.
      - peaking_time, gain and enc after extraction (unbuilt:bench:pulse, unbuilt:bench:noise).
+   * - D8
+     - The met1 strap of a column carries two fingers to its bus over the whole finger width. The twelve-finger nfet of w = 20 um and l = 0.5 um misses the limit with 2.58 % at ff even with the wider strap (3.83 % before).
+     - low
+     - The strap over two cut columns is 0.52 um wide, which brings 10 um fingers to 1.64 %. Wider fingers are left as a listed miss. Such a device is drawn with more and narrower fingers.
+     - The scan in study/contact_strips, outside CI, which holds the 20 um cell as its one miss. ``test_strap_covers_its_cut_columns`` in tests/test_devices.py.

@@ -16,7 +16,7 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 
 The signoff run holds DRC in Magic and in KLayout for each of the 20 cells, one LVS and one RC extraction per cell, the devices deck at tt, ss and ff (one ngspice process each), and the guard_ring_gap fault, which rebuilds the cells and runs the ring check once on a clean copy and once on a faulty one.
 
-The parts were timed one by one at commit d7cd652, and the whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on the same commit, in a clean clone that sits beside the locked specification, so the lock check ran too.
+The parts were timed one by one at commit d7cd652, and the whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on the same commit, in a clean clone that sits beside the locked specification, so the lock check ran too. Commit 8b56487 only widened some straps, and its whole run took 46.6 s under the same conditions.
 
 ## Cell build
 

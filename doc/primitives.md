@@ -2,7 +2,7 @@
 
 ## Device drawing
 
-A device is drawn as vertical fingers of sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 across one horizontal diffusion. Source and drain alternate along the diffusion, starting with a source. Each of them is a column of licon cuts under a li1 strip and a met1 strap, 0.29 um wide with one cut column, or 0.64 um wide with two (see below). The sources are strapped to a met1 bus below the diffusion and the drains to a met1 bus above it. A poly bar above the diffusion joins the gates, with one contact over each finger, and li1 along the bar carries the gate to a met1 pad above the first source column. Every port is labelled on met1 in the top cell.
+A device is drawn as vertical fingers of sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 across one horizontal diffusion. Source and drain alternate along the diffusion, starting with a source. Each of them is a column of licon cuts under a li1 strip and a met1 strap, 0.29 um wide with one cut column, or 0.64 um wide with two and a strap of 0.52 um (see below). The sources are strapped to a met1 bus below the diffusion and the drains to a met1 bus above it. A poly bar above the diffusion joins the gates, with one contact over each finger, and li1 along the bar carries the gate to a met1 pad above the first source column. Every port is labelled on met1 in the top cell.
 
 With dummies, one more finger and column is drawn at each end. Its gate and outer column are tied through li1 below the diffusion to the column next to it, so the dummy carries no current and netgen drops it as a shorted device. The end fingers then see the same diffusion on both sides as the inner ones.
 
@@ -20,26 +20,27 @@ The netlist gives each kit device once, in finger form: w is the width of one fi
 
 ## Contacts and Magic's resistance extraction
 
-Magic places each device terminal on the gate edge and reaches the cuts of the column through the diffusion, each cut adding 185 ohm (n+) or 585 ohm (p+) in the kit's extraction rules. The source resistance degenerates the device. At Vgs = 1.0 V a single nfet finger of l = 0.5 um loses about 1 % of its drain current at ff even with cuts at their smallest pitch (1.09 % at w = 2 um, 1.20 % at w = 10 um). Three rules of the drawing follow from this. The resistances quoted below were taken from single cells extracted with the commands that signoff runs (extresist on the flat cell, no reduction).
+Magic places each device terminal on the gate edge and reaches the cuts of the column through the diffusion, each cut adding 185 ohm (n+) or 585 ohm (p+) in the kit's extraction rules. The source resistance degenerates the device. At Vgs = 1.0 V a single nfet finger of l = 0.5 um loses about 1 % of its drain current at ff even with cuts at their smallest pitch (1.09 % at w = 2 um, 1.20 % at w = 10 um). Four rules of the drawing follow from this. The resistances quoted below were taken from single cells extracted with the commands that signoff runs (extresist on the flat cell, no reduction).
 
 - **Odd cut counts.** With four or more cuts, an even count leaves no cut at the middle of the edge, and Magic then extracts about 90 ohm whatever the width. A 5 um finger gave 90 ohm with fourteen cuts and 20 ohm with thirteen. The count of every column is therefore rounded down to an odd number. Two cuts are kept, because they extract lower than the single middle cut (131 ohm against 218 ohm for a 0.7 um finger), so fingers from 0.63 um to 0.965 um no longer lose their second cut.
-- **A cut column beside each gate.** A column between two fingers carries the current of both. In a multi-finger device with a short gate this doubles the degeneration of the inner fingers, and the twelve-finger nfet of w = 0.42 um and l = 0.5 um missed device_current at ff with 2.22 %. Its extracted netlist shows why. With every finger drawing the same current through the netlist's resistor network, each source sat on average 395 ohm above its bus, against 234 ohm for a lone finger. Every source and drain column of a device with two or more fingers and a gate shorter than 1 um therefore holds two cut columns, each 0.06 um from its own gate, so each finger has its own cuts. The same finger then sits 240 ohm above its bus and the device gives 1.36 %. Drain columns get the rule too, because a source and a drain can be exchanged in use.
+- **A cut column beside each gate.** A column between two fingers carries the current of both. In a multi-finger device with a short gate this doubles the degeneration of the inner fingers, and the twelve-finger nfet of w = 0.42 um and l = 0.5 um missed device_current at ff with 2.22 %. Its extracted netlist shows why. With every finger drawing the same current through the netlist's resistor network, each source sat on average 395 ohm above its bus, against 234 ohm for a lone finger. Every source and drain column of a device with two or more fingers and a gate shorter than 1 um therefore holds two cut columns, each 0.06 um from its own gate, so each finger has its own cuts. The same finger then sits 238 ohm above its bus and the device gives 1.36 %. Drain columns get the rule too, because a source and a drain can be exchanged in use.
 - **Cut columns apart.** Magic reads an array of cuts at exactly the licon.2 spacing in both directions as one contact with a single node, and extracts it higher than separate columns. A trial drawing with two cut columns on a single 10 um finger gave 13.8 ohm with the columns at licon.2 and 8.0 ohm with them 10 nm further apart. The two cut columns are therefore placed 0.18 um apart, which makes the column 0.64 um wide.
+- **Wide straps.** The met1 strap of a column carries both fingers to its bus along the whole finger width, and its drop grows with the square of the width. Over two cut columns the strap is as wide as the li1 under them (0.52 um against 0.23 um), which took the twelve-finger nfet of w = 5 um from 1.49 % to 1.36 % and that of w = 10 um from 1.97 % to 1.64 % (signoff runs on commits 1fc83e5 and 8b56487).
 
 The second cut column widens every multi-finger device under 1 um by 0.35 um per column. Three cells of the earlier sweep grew that way, and three cells added to the sweep show the cases it repairs.
 
 | Cell | Area before (um2) | Area now (um2) | device_current at ff before (%) | now (%) |
 | --- | --- | --- | --- | --- |
-| rin_nfet_w1_l0p5_nf8_dummies | 33.15 | 46.06 | 1.48 | 0.92 |
-| rin_pfet_w2_l0p5_nf2_dummies | 24.29 | 32.42 | 0.59 | 0.39 |
-| rin_pfet_w4_l0p5_nf6 | 45.25 | 61.53 | 0.90 | 0.52 |
+| rin_nfet_w1_l0p5_nf8_dummies | 33.15 | 46.06 | 1.48 | 0.91 |
+| rin_pfet_w2_l0p5_nf2_dummies | 24.29 | 32.42 | 0.59 | 0.38 |
+| rin_pfet_w4_l0p5_nf6 | 45.25 | 61.53 | 0.90 | 0.51 |
 | rin_nfet_w0p42_l0p5_nf12_dummies | 36.19 | 50.76 | 2.22 | 1.36 |
 | rin_nfet_w0p42_l0p5_nf5 | 16.46 | 22.28 | 2.19 | 1.33 |
 | rin_nfet_w0p5_l0p5_nf4_dummies | 19.19 | 26.18 | 1.99 | 1.25 |
 
 The "before" figures come from `signoff run signoff/primitives.toml` on commit 0288efa with the three new cells added to its sweep, and the "now" figures from the run named under Results.
 
-We chose the bounds of the rule from the scan in study/contact_strips, 84 devices outside the sweep. On commit 0288efa, 27 of them missed the limit at ff, all at l = 0.5 um and up to 3.93 %, and even single fingers of 0.965 um missed because their second cut had been dropped. From l = 0.995 um up, one cut column kept every cell under 1.4 %. With the rule, the worst of the 84 cells is 1.65 % (nfet, w = 0.6 um, l = 0.5 um, twelve fingers, at ff). Each of its two cut columns holds a single cut, which is the case for every width from 0.42 um to 0.625 um.
+We chose the bounds of the rule from the scan in study/contact_strips, 107 devices outside the sweep. On commit 0288efa, 32 of them missed the limit at ff, all at l = 0.5 um or 0.6 um and up to 3.93 %, and even single fingers of 0.965 um missed because their second cut had been dropped. From l = 0.995 um up, one cut column kept every cell under 1.4 %. With the rules above, one cell of the scan still misses: the twelve-finger nfet of w = 20 um and l = 0.5 um gives 2.58 % at ff (3.83 % before), because of its strap. A device that wide should be drawn with more and narrower fingers. Below 20 um the worst cell is 1.64 % (nfet, w = 0.6 um, l = 0.5 um, twelve fingers, at ff). Each of its two cut columns holds a single cut, which is the case for every width from 0.42 um to 0.625 um.
 
 ## Finger form of the kit reference
 
@@ -47,32 +48,32 @@ The kit computes its corner shift of the threshold from an instance's w, which i
 
 ## Results
 
-devices.id_error_pct is the absolute difference in % between the drain current of the extracted cell (parasitics "rc") and the kit reference, at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), with the body at the source. The limit is 2 %. The figures below come from `signoff run signoff/primitives.toml` at commit d7cd652, run by .ci/run on a clean clone held to two cores.
+devices.id_error_pct is the absolute difference in % between the drain current of the extracted cell (parasitics "rc") and the kit reference, at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), with the body at the source. The limit is 2 %. The figures below come from `signoff run signoff/primitives.toml` at commit 8b56487, run by .ci/run on a clean clone held to two cores.
 
 | Cell | tt | ss | ff |
 | --- | --- | --- | --- |
 | rin_nfet_w0p42_l0p5_nf1 | 1.02 | 0.72 | 1.33 |
 | rin_nfet_w2_l0p5_nf1 | 0.87 | 0.64 | 1.09 |
 | rin_nfet_w10_l0p5_nf1 | 1.00 | 0.77 | 1.20 |
-| rin_nfet_w1_l0p5_nf8_dummies | 0.71 | 0.49 | 0.92 |
+| rin_nfet_w1_l0p5_nf8_dummies | 0.70 | 0.49 | 0.91 |
 | rin_nfet_w2_l1_nf4_dummies | 0.42 | 0.33 | 0.51 |
 | rin_nfet_w4_l2_nf5 | 0.23 | 0.20 | 0.27 |
 | rin_nfet_w5_l4_nf2 | 0.08 | 0.07 | 0.09 |
 | rin_nfet_w0p42_l4_nf3_dummies | 0.10 | 0.07 | 0.13 |
 | rin_pfet_w0p42_l0p5_nf1 | 0.69 | 0.34 | 1.11 |
-| rin_pfet_w2_l0p5_nf2_dummies | 0.25 | 0.14 | 0.39 |
-| rin_pfet_w4_l0p5_nf6 | 0.32 | 0.16 | 0.52 |
+| rin_pfet_w2_l0p5_nf2_dummies | 0.25 | 0.14 | 0.38 |
+| rin_pfet_w4_l0p5_nf6 | 0.31 | 0.16 | 0.51 |
 | rin_pfet_w10_l1_nf1 | 0.04 | 0.02 | 0.08 |
 | rin_pfet_w2_l2_nf3_dummies | 0.05 | 0.02 | 0.09 |
 | rin_pfet_w1_l4_nf8_dummies | 0.03 | 0.02 | 0.04 |
-| rin_nfet_w0p42_l0p5_nf12_dummies | 1.05 | 0.74 | 1.36 |
+| rin_nfet_w0p42_l0p5_nf12_dummies | 1.04 | 0.74 | 1.36 |
 | rin_nfet_w0p42_l0p5_nf5 | 1.02 | 0.72 | 1.33 |
 | rin_nfet_w0p5_l0p5_nf4_dummies | 0.96 | 0.67 | 1.25 |
-| rin_nfet_w5_l0p5_nf12_dummies | 1.25 | 0.96 | 1.49 |
+| rin_nfet_w5_l0p5_nf12_dummies | 1.13 | 0.88 | 1.36 |
 | rin_nfet_w0p8_l1_nf12_dummies | 0.51 | 0.38 | 0.65 |
 | rin_pfet_w0p8_l0p5_nf6_dummies | 0.52 | 0.29 | 0.77 |
 
-The worst case is now the twelve-finger nfet of w = 5 um and l = 0.5 um at ff, with 1.49 % and a margin of 0.51 %. Short nfets at ff remain the worst, because their current is highest. The last six cells were added with the repair above: the three narrow cells that missed, a wide twelve-finger nfet, and one cell on each side of the 1 um bound with two cuts per cut column. Every cell of the same run passed drc in Magic and KLayout, lvs, pex, lef and original, and `make check-rings` found every ring closed and tied.
+The worst case is now the twelve-finger nfet of w = 5 um and l = 0.5 um at ff, with 1.36 % and a margin of 0.64 %. The narrow twelve-finger nfet follows with 1.36 % (1.355 % against 1.360 %). Short nfets at ff remain the worst, because their current is highest. The last six cells were added with the repair above: the three narrow cells that missed, a wide twelve-finger nfet, and one cell on each side of the 1 um bound with two cuts per cut column. Every cell of the same run passed drc in Magic and KLayout, lvs, pex, lef and original, and `make check-rings` found every ring closed and tied.
 
 ## Ring check
 
