@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -43,11 +42,6 @@ class LefError(Exception):
         self.cells = tuple(cells)  # cells without a usable LEF
 
 
-def _word(text):
-    """Quote one word for a Tcl command line."""
-    return re.sub(r"([^\w./:@%+=,-])", r"\\\1", str(text))
-
-
 def _tail(stdout, stderr, size=2000):
     text = []
     for stream in (stdout, stderr):
@@ -82,8 +76,7 @@ def write_lefs(jobs, kit_name="sky130A"):
         raise LefError(f"kit {kit_name}: no Magic start-up file at {rc}")
     for cell, gds, lef in jobs:
         lef.unlink(missing_ok=True)
-    lines = "\n".join(" ".join(_word(part) for part in ("job", cell, gds, lef.with_suffix("")))
-                      for cell, gds, lef in jobs)
+    lines = "\n".join(f"job {cell} {{{gds}}} {{{lef.with_suffix('')}}}" for cell, gds, lef in jobs)
     timeout = TIMEOUT + TIMEOUT_PER_CELL * len(jobs)
 
     # RUN MAGIC
