@@ -2,10 +2,11 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 CASES := $(sort $(wildcard tests/cases/*.yaml))
+MATCHED := tests/cases/pairs.yaml tests/cases/mirrors.yaml
 SOURCES := $(wildcard rinprim/*.py)
 PACKAGES := gdstk==1.0.2 PyYAML klayout numpy pytest
 
-.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings unit test clean
+.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid unit test clean
 
 all: deps cells
 
@@ -37,6 +38,9 @@ check-sweep:
 check-rings: cells
 	$(PYTHON) -m rinprim.checks.rings $$($(PYTHON) -m rinprim list --gds build $(CASES))
 
+check-centroid: cells
+	$(PYTHON) -m rinprim.checks.centroid $$($(PYTHON) -m rinprim list --gds build $(MATCHED))
+
 # TESTS AND SIGN-OFF
 unit: cells
 	$(PYTHON) -m pytest -q tests
@@ -45,6 +49,7 @@ test: all
 	$(MAKE) unit
 	$(MAKE) check-sweep
 	$(MAKE) check-rings
+	$(MAKE) check-centroid
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -7,6 +7,7 @@ from .cell import Cell
 from .devices import draw_mos
 from .lef import write_lefs
 from .netlist import subckt
+from .pairs import draw_mirror, draw_pair
 from .rings import draw_ring
 
 BODY = {"nfet": ("ptap", "VSS"), "pfet": ("nwell", "VDD")}
@@ -15,11 +16,15 @@ VIEWS = (("gds", "gds"), ("spice", "spice"), ("lef", "lef"))
 
 def draw(values):
     cell = Cell(values["cell"])
+    kind = values["device"]
+    ring, body = BODY[kind]
     if values["family"] == "devices":
-        ring, body = BODY[values["device"]]
-        draw_mos(cell, values["device"], values["w"], values["l"], values["nf"], values["dummies"],
-                 nets=("D", "G", "S", body))
-        draw_ring(cell, ring, body)
+        draw_mos(cell, kind, values["w"], values["l"], values["nf"], values["dummies"], nets=("D", "G", "S", body))
+    elif values["family"] == "pairs":
+        draw_pair(cell, kind, values["w"], values["l"], values["fingers"], values["pattern"], body)
+    else:
+        draw_mirror(cell, kind, values["w"], values["l"], values["reference"], values["ratios"], body)
+    draw_ring(cell, ring, body)
     return cell
 
 

@@ -37,6 +37,52 @@ def column_width(count):
     return CUT + (count - 1) * STRIP_PITCH + 2 * R("licon.5c")
 
 
+def draw_diffusion(cell, kind, box):
+    diff = cell.add("diff", box)
+    cell.add("nsdm" if kind == "nfet" else "psdm", diff.grow(D["implant_over_diff"]))
+    if kind == "nfet":
+        cell.add("hvntm", diff.grow(D["hvntm_over_diff"]))
+    return diff
+
+
+def strip_offsets(count):
+    return [(2 * strip - count + 1) * STRIP_PITCH // 2 for strip in range(count)]
+
+
+def draw_column(cell, x, count, w):
+    """Cut columns of one source or drain column; returns the li1 over them, not yet drawn."""
+    offsets = strip_offsets(count)
+    for offset in offsets:
+        contacts = cut_column(cell, "licon1", x + offset, R("licon.5c"), w - R("licon.5c"), CUT, R("licon.2"), odd=True)
+    return Box(x + offsets[0] - HALF_CUT, contacts.y0 - R("li.5"), x + offsets[-1] + HALF_CUT, contacts.y1 + R("li.5"))
+
+
+def draw_strap(cell, x, li):
+    """mcon along a column's li1; returns the met1 strap over them, not yet drawn.
+
+    A strap as wide as its li1 halves the drop along a wide finger, where the
+    strap carries two fingers to the bus.
+    """
+    vias = cut_column(cell, "mcon", x, li.y0, li.y1, CUT, R("mcon.2"), odd=True)
+    half = max(D["met1_width"], li.width) // 2
+    return Box(x - half, vias.y0 - R("met1.5"), x + half, vias.y1 + R("met1.5"))
+
+
+def tie_dummy(cell, x0, l, left, right, w):
+    """Gate contact of a dummy finger below the diffusion, tied by li1 to the column centres left and right.
+
+    Returns the lower edge of the tie, which the li1 of both columns must reach.
+    """
+    middle = l // (2 * tech.GRID) * tech.GRID
+    pad_y1 = -BOTTOM_CONTACT_GAP
+    pad_y0 = pad_y1 - CUT
+    cell.add("poly", Box(x0, pad_y0 - R("licon.8a"), x0 + l, w + R("poly.8")))
+    contact = cell.add("licon1", Box(x0 + middle - HALF_CUT, pad_y0, x0 + middle + HALF_CUT, pad_y1))
+    cell.add("npc", contact.grow(D["npc_over_contact"]))
+    cell.add("li1", Box(left - HALF_CUT, pad_y0, right + HALF_CUT, pad_y1))
+    return pad_y0
+
+
 def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G", "S", "B")):
     """Draw one transistor of nf fingers, each w by l, with its lower-left diffusion corner at 0, 0.
 
@@ -52,32 +98,18 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     middle = l // (2 * tech.GRID) * tech.GRID
     ends = 1 if dummies else 0
     columns = nf + 1 + 2 * ends
-    implant = "nsdm" if kind == "nfet" else "psdm"
 
     # DIFFUSION AND IMPLANTS
-    diff = cell.add("diff", Box(0, 0, (columns - 1) * pitch + sd_width, w))
-    cell.add(implant, diff.grow(D["implant_over_diff"]))
-    if kind == "nfet":
-        cell.add("hvntm", diff.grow(D["hvntm_over_diff"]))
+    draw_diffusion(cell, kind, Box(0, 0, (columns - 1) * pitch + sd_width, w))
 
     # SOURCE AND DRAIN COLUMNS
     li_columns, m1_columns = {}, {}
     centers = [index * pitch + sd_width // 2 for index in range(columns)]
-    offsets = [(2 * strip - count + 1) * STRIP_PITCH // 2 for strip in range(count)]
     for index, x in enumerate(centers):
-        for offset in offsets:
-            contacts = cut_column(cell, "licon1", x + offset, R("licon.5c"), w - R("licon.5c"), CUT, R("licon.2"), odd=True)
-        li = Box(x + offsets[0] - HALF_CUT, contacts.y0 - R("li.5"), x + offsets[-1] + HALF_CUT, contacts.y1 + R("li.5"))
-        li_columns[index] = li
+        li_columns[index] = draw_column(cell, x, count, w)
         outer = index < ends or index >= columns - ends
-        if outer:
-            continue
-        vias = cut_column(cell, "mcon", x, li.y0, li.y1, CUT, R("mcon.2"), odd=True)
-
-        # A strap as wide as its li1 halves the drop along a wide finger,
-        # where the strap carries two fingers to the bus.
-        half = max(D["met1_width"], li.width) // 2
-        m1_columns[index] = Box(x - half, vias.y0 - R("met1.5"), x + half, vias.y1 + R("met1.5"))
+        if not outer:
+            m1_columns[index] = draw_strap(cell, x, li_columns[index])
 
     # GATES AND GATE BAR
     real = range(ends, ends + nf)
@@ -104,16 +136,8 @@ def draw_mos(cell, kind, w, l, nf, dummies=False, bus_width=290, nets=("D", "G",
     # Each dummy gate ends in a contact below the diffusion, and one li1 bar
     # there ties it to both columns beside it.
     if dummies:
-        pad_y1 = -BOTTOM_CONTACT_GAP
-        pad_y0 = pad_y1 - CUT
         for finger in (0, columns - 2):
-            x0 = finger * pitch + sd_width
-            cell.add("poly", Box(x0, pad_y0 - R("licon.8a"), x0 + l, w + R("poly.8")))
-            contact = cell.add("licon1", Box(x0 + middle - HALF_CUT, pad_y0, x0 + middle + HALF_CUT, pad_y1))
-            cell.add("npc", contact.grow(D["npc_over_contact"]))
-            left = centers[finger] - HALF_CUT
-            right = centers[finger + 1] + HALF_CUT
-            cell.add("li1", Box(left, pad_y0, right, pad_y1))
+            pad_y0 = tie_dummy(cell, finger * pitch + sd_width, l, centers[finger], centers[finger + 1], w)
             for index in (finger, finger + 1):
                 li_columns[index] = Box(li_columns[index].x0, pad_y0, li_columns[index].x1, li_columns[index].y1)
     for li in li_columns.values():

@@ -60,6 +60,33 @@ class Flag:
         return value, None
 
 
+@dataclass(frozen=True)
+class Ratios:
+    most: int = 7
+
+    def parse(self, value):
+        if not isinstance(value, list) or not value:
+            return None, f"{value!r} is not a list of whole-number ratios"
+        if len(value) > self.most:
+            return None, f"{len(value)} outputs, at most {self.most}"
+        for ratio in value:
+            if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+                return None, f"ratio {ratio!r} is not a whole number of at least 1"
+        return tuple(value), None
+
+
+@dataclass(frozen=True)
+class Even:
+    least: int = 2
+
+    def parse(self, value):
+        if isinstance(value, bool) or not isinstance(value, int):
+            return None, f"{value!r} is not a whole number"
+        if value < self.least or value % 2:
+            return None, f"{value} is not an even number of at least {self.least}"
+        return value, None
+
+
 REQUIRED = object()
 
 # PARAMETER SETS BY FAMILY
@@ -70,6 +97,20 @@ FAMILIES = {
         "l": (Length("poly.1b"), REQUIRED),
         "nf": (Count(1), 1),
         "dummies": (Flag(), False),
+    },
+    "pairs": {
+        "device": (Choice(("nfet", "pfet")), REQUIRED),
+        "pattern": (Choice(("interdigitated", "common_centroid")), REQUIRED),
+        "w": (Length("diff/tap.2"), REQUIRED),
+        "l": (Length("poly.1b"), REQUIRED),
+        "fingers": (Even(2), REQUIRED),
+    },
+    "mirrors": {
+        "device": (Choice(("nfet", "pfet")), REQUIRED),
+        "w": (Length("diff/tap.2"), REQUIRED),
+        "l": (Length("poly.1b"), REQUIRED),
+        "reference": (Count(1), 2),
+        "ratios": (Ratios(), REQUIRED),
     },
 }
 

@@ -89,3 +89,44 @@ def test_unknown_family(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(params.ParamError, match="cannot be read"):
         params.load(tmp_path / "devices.yaml")
+
+
+# PAIRS AND MIRRORS
+PAIR = {"cell": "p", "device": "nfet", "pattern": "interdigitated", "w": 1, "l": 1, "fingers": 2}
+MIRROR = {"cell": "m", "device": "pfet", "w": 1, "l": 2, "ratios": [1, 2]}
+
+
+def test_pair_and_mirror_defaults(tmp_path):
+    pair, = params.load(write(tmp_path, yaml.safe_dump([PAIR]), "pairs.yaml"))
+    assert (pair["fingers"], pair["pattern"]) == (2, "interdigitated")
+    mirror, = params.load(write(tmp_path, yaml.safe_dump([MIRROR]), "mirrors.yaml"))
+    assert (mirror["reference"], mirror["ratios"]) == (2, (1, 2))
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("fingers", 3, "not an even number"),
+    ("fingers", 0, "not an even number"),
+    ("fingers", "four", "not a whole number"),
+    ("pattern", "nokit_centroid", "not one of"),
+])
+def test_bad_pair_values(tmp_path, key, value, words):
+    message = problem(tmp_path, yaml.safe_dump([dict(PAIR, **{key: value})]), "pairs.yaml")
+    assert f"cell p: key {key}:" in message and words in message
+
+
+@pytest.mark.parametrize("value, words", [
+    ([], "not a list"),
+    (2, "not a list"),
+    ([1, 0], "ratio 0"),
+    ([1, 1.5], "ratio 1.5"),
+    ([True], "ratio True"),
+    ([1] * 8, "8 outputs, at most 7"),
+])
+def test_bad_ratios(tmp_path, value, words):
+    message = problem(tmp_path, yaml.safe_dump([dict(MIRROR, ratios=value)]), "mirrors.yaml")
+    assert "cell m: key ratios:" in message and words in message
+
+
+def test_missing_ratios(tmp_path):
+    entry = {key: value for key, value in MIRROR.items() if key != "ratios"}
+    assert "cell m: key ratios: missing" in problem(tmp_path, yaml.safe_dump([entry]), "mirrors.yaml")

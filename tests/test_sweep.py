@@ -33,3 +33,27 @@ def test_kit_reference_is_the_same_size():
                                                   "dummies": True, "family": "devices"})])
     assert "Xcell1 cell1 gp sp sp one" in deck
     assert "Xkit1 kit1 gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 mult=4 m=4" in deck
+
+
+def test_every_swept_pair_and_mirror_output_is_in_its_deck():
+    pairs = (ROOT / "benches/pairs.sp").read_text()
+    cells = params.load(ROOT / "tests/cases/pairs.yaml")
+    assert len(cells) >= 6 and pairs.count('echo "imbalance_pct = ') == len(cells)
+    mirrors = (ROOT / "benches/mirrors.sp").read_text()
+    cells = params.load(ROOT / "tests/cases/mirrors.yaml")
+    assert len(cells) >= 4
+    assert mirrors.count('echo "ratio_error_pct = ') == sum(len(values["ratios"]) for values in cells)
+
+
+def test_pair_halves_share_their_bias():
+    deck = sweep.pairs_deck([("pairs.yaml", {"cell": "two", "device": "nfet", "family": "pairs"})])
+    assert "Xcell1 a1 b1 gn gn 0 0 two" in deck
+    assert "let imbalance1 = 200 * abs(i(Va1) - i(Vb1)) / abs(i(Va1) + i(Vb1))" in deck
+
+
+def test_mirror_outputs_sit_at_the_reference_voltage():
+    deck = sweep.mirrors_deck([("mirrors.yaml", {"cell": "three", "device": "pfet", "ratios": (1, 2),
+                                                 "family": "mirrors"})])
+    assert "Vref1 gp ref1 0" in deck and "Vout1_1 gp out1_1 0" in deck and "Vout1_2 gp out1_2 0" in deck
+    assert "Xcell1 ref1 out1_1 out1_2 sp sp three" in deck
+    assert "let error_out1_2 = 100 * abs(i(Vout1_2) / (2 * i(Vref1)) - 1)" in deck

@@ -1,16 +1,13 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from . import gds
 
 GROUND = {"VSS", "VGND", "VNB", "VSUB", "GND"}
 SUPPLY = {"VDD", "VPWR", "VPB", "VCC"}
-
-GDS_HEADER = b"\x00\x02"  # record type and data type of the HEADER record
 
 
 @dataclass
@@ -18,16 +15,6 @@ class Result:
     name: str
     rings: int = 0
     problems: list = field(default_factory=list)
-
-
-# LOCATIONS
-def _um(value, dbu):
-    text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
-
-
-def _where(box, dbu):
-    return f"({_um(box.left, dbu)}, {_um(box.bottom, dbu)}) to ({_um(box.right, dbu)}, {_um(box.top, dbu)}) um"
 
 
 # LAYERS
@@ -118,11 +105,11 @@ def check_cell(layout, top, kit):
             rings.append(polygon)
 
     for polygon in diff.not_inside(holes.merged()).each():
-        problems.append(f"{top.name}: open ring or no ring around diffusion at {_where(polygon.bbox(), dbu)}")
+        problems.append(f"{top.name}: open ring or no ring around diffusion at {gds.where(polygon.bbox(), dbu)}")
 
     # EACH RING
     for polygon in rings:
-        where = _where(polygon.bbox(), dbu)
+        where = gds.where(polygon.bbox(), dbu)
         ring = db.Region(db.Polygon(polygon))
         if polygon.holes() > 1:
             problems.append(f"{top.name}: ring at {where} has {polygon.holes()} holes")
@@ -152,40 +139,10 @@ def check_cell(layout, top, kit):
 # FILE CHECK
 def check_layout(path):
     """Results per top cell of one GDS; an unreadable file gives one result named after the file."""
-    path = Path(path)
-    failed = Result(str(path))
     try:
-        kit = tech.kit()
-    except tech.KitError as error:
-        failed.problems.append(f"{path}: cannot load the layer map ({error})")
-        return [failed]
-
-    if not path.exists():
-        failed.problems.append(f"{path}: no such file")
-        return [failed]
-    if not path.is_file():
-        failed.problems.append(f"{path}: not a regular file")
-        return [failed]
-    try:
-        with path.open("rb") as stream:
-            head = stream.read(4)
-    except OSError as error:
-        failed.problems.append(f"{path}: cannot open ({error.strerror})")
-        return [failed]
-    if len(head) < 4 or head[2:4] != GDS_HEADER:
-        failed.problems.append(f"{path}: not a GDS stream (no HEADER record at the start)")
-        return [failed]
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        failed.problems.append(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
-        return [failed]
-    tops = layout.top_cells()
-    if not tops:
-        failed.problems.append(f"{path}: no top cell in the GDS")
-        return [failed]
+        layout, tops, kit = gds.read(path)
+    except gds.InputError as error:
+        return [Result(str(path), problems=[str(error)])]
     return [check_cell(layout, top, kit) for top in tops]
 
 

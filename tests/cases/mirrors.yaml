@@ -1,0 +1,35 @@
+- cell: rin_nfet_mirror_w2_l1_r1
+  device: nfet
+  w: 2
+  l: 1
+  ratios: [1]
+- cell: rin_pfet_mirror_w2_l1_r2
+  device: pfet
+  w: 2
+  l: 1
+  ratios: [2]
+- cell: rin_nfet_mirror_w1_l2_r4
+  device: nfet
+  w: 1
+  l: 2
+  ratios: [4]
+- cell: rin_pfet_mirror_w1_l2_r1_2
+  device: pfet
+  w: 1
+  l: 2
+  ratios: [1, 2]
+- cell: rin_nfet_mirror_w2_l0p5_r1_2
+  device: nfet
+  w: 2
+  l: 0.5
+  ratios: [1, 2]
+- cell: rin_pfet_mirror_w2_l0p5_r4
+  device: pfet
+  w: 2
+  l: 0.5
+  ratios: [4]
+- cell: rin_pfet_mirror_w2_l4_r1_2
+  device: pfet
+  w: 2
+  l: 4
+  ratios: [1, 2]

@@ -1,0 +1,261 @@
+import random
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from rinprim import tech
+from rinprim.build import draw as draw_cell
+from rinprim.cell import Box, Cell
+from rinprim.checks.centroid import centroid, check_file, check_layout
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SD_WIDTH = 460
+GATE_LENGTH = 500
+WIDTH = 1000
+PITCH = SD_WIDTH + GATE_LENGTH
+ISLAND = 2 * SD_WIDTH + GATE_LENGTH + 600  # pitch of one-finger diffusions in a line
+
+
+def layer(name):
+    return tech.kit().layer(name)
+
+
+def draw(name, rows, implant="nsdm", moves=None, unlabelled=()):
+    """Rows of fingers, each row an (x, y, tokens) with source/drain and gate nets alternating.
+
+    Every net is carried on met1 stubs to a met2 track of its own, source and
+    drain tracks above the rows and gate tracks below. Moves shift the poly of
+    single gates in x, counted over all rows from the left.
+    """
+    cell = Cell(name)
+    moves = moves or {}
+    top = max(y for _, y, _ in rows) + WIDTH
+    bottom = min(y for _, y, _ in rows)
+    stubs, gate = [], 0
+
+    # ROWS
+    for x, y, tokens in rows:
+        tokens = tokens.split()
+        columns = (len(tokens) + 1) // 2
+        diff = cell.add("diff", Box(x, y, x + columns * SD_WIDTH + (columns - 1) * GATE_LENGTH, y + WIDTH))
+        cell.add(implant, diff.grow(125))
+        for index, net in enumerate(tokens):
+            left = x + index // 2 * PITCH
+            if index % 2 == 0:
+                stubs.append((net, True, left + SD_WIDTH // 2, y + WIDTH // 2))
+                continue
+            left += SD_WIDTH + moves.get(gate, 0)
+            gate += 1
+            cell.add("poly", Box(left, y - 600, left + GATE_LENGTH, y + WIDTH + 130))
+            stubs.append((net, False, left + GATE_LENGTH // 2, y - 415))
+
+    # STUBS AND TRACKS
+    nets = sorted({net for net, *_ in stubs})
+    tracks = {}
+    for net, up, x, y in stubs:
+        track = top + 600 * (nets.index(net) + 1) if up else bottom - 600 * (nets.index(net) + 2)
+        cell.add("licon1", Box(x - 85, y - 85, x + 85, y + 85))
+        cell.add("li1", Box(x - 85, y - 165, x + 85, y + 165))
+        cell.add("mcon", Box(x - 85, y - 85, x + 85, y + 85))
+        cell.add("met1", Box(x - 115, min(y, track) - 145, x + 115, max(y, track) + 145))
+        cell.add("via", Box(x - 75, track - 75, x + 75, track + 75))
+        tracks.setdefault((net, track), []).append(x)
+    for (net, track), places in tracks.items():
+        metal = cell.add("met2", Box(min(places) - 145, track - 145, max(places) + 145, track + 145))
+        if net not in unlabelled:
+            cell.port(net, "met2", metal)
+    return cell
+
+
+def line(*fingers, shifts=None):
+    """One-finger rows in a line, each shifted by its (dx, dy) in nm."""
+    shifts = shifts or {}
+    return [(index * ISLAND + shifts.get(index, (0, 0))[0], shifts.get(index, (0, 0))[1], tokens)
+            for index, tokens in enumerate(fingers)]
+
+
+def write(cell, tmp_path):
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    return path
+
+
+ABBA = [(0, 0, "DA GA S GB DB GB S GA DA")]
+PAIR = ("DA GA S", "S GB DB", "DB GB S", "S GA DA")
+MIRROR = ("REF REF S", "S REF OUT1", "OUT2 REF S", "S REF OUT2", "OUT1 REF S", "S REF REF")
+
+
+# MATCHED PAIRS
+@pytest.mark.parametrize("implant", ["nsdm", "psdm"])
+def test_abba_pair_passes(tmp_path, implant):
+    results = check_layout(write(draw("abba", ABBA, implant), tmp_path))
+    assert [result.problems for result in results] == [[]]
+    group, = results[0].groups
+    assert group.net == "S" and group.polarity == implant[0]
+
+    # Gates at x = 460, 1420, 2380 and 3340 nm, 500 nm long, from y = 0 to 1000 nm.
+    assert group.devices["DA"].centroid == (2150, 500)
+    assert group.devices["DB"].centroid == (2150, 500)
+    assert group.devices["DA"].fingers == 2
+
+
+@pytest.mark.parametrize("move, problem", [
+    (10, None),
+    (20, "off: off centroid: DA and DB on net S are 10.0 nm apart in x and 0.0 nm in y (limit 5 nm)"),
+])
+def test_limit_is_one_grid_step(tmp_path, move, problem):
+    results = check_layout(write(draw("off", ABBA, moves={3: move}), tmp_path))
+    assert results[0].worst[2:] == (move // 2, 0)
+    assert results[0].problems == ([problem] if problem else [])
+
+
+@pytest.mark.parametrize("shift, words", [((20, 0), "10.0 nm apart in x and 0.0 nm in y"),
+                                          ((0, 20), "0.0 nm apart in x and 10.0 nm in y")])
+def test_offset_axis(tmp_path, shift, words):
+    problems = check_file(write(draw("axis", line(*PAIR, shifts={3: shift})), tmp_path))
+    assert problems == [f"axis: off centroid: DA and DB on net S are {words} (limit 5 nm)"]
+
+
+@pytest.mark.parametrize("out1, out2, worst", [
+    (40, 80, "OUT2 and REF on net S are 40.0 nm"),
+    (80, 40, "OUT1 and REF on net S are 40.0 nm"),
+    (-40, 80, "OUT1 and OUT2 on net S are 60.0 nm"),
+])
+def test_worst_device_of_mirror(tmp_path, out1, out2, worst):
+    cell = draw("mirror", line(*MIRROR, shifts={4: (out1, 0), 3: (out2, 0)}))
+    problems = check_file(write(cell, tmp_path))
+    assert len(problems) == 1 and f"off centroid: {worst} apart in x" in problems[0]
+
+
+def test_unlabelled_net_named_by_place(tmp_path):
+    result, = check_layout(write(draw("unnamed", ABBA, unlabelled=("DA",)), tmp_path))
+    assert result.problems == []
+    assert sorted(result.groups[0].devices) == ["DB", "net at (0, 0) um"]
+
+
+def test_centroid_is_exact():
+    triangle = db.Polygon([db.Point(0, 0), db.Point(1, 0), db.Point(0, 1)])
+    corner = db.Polygon([db.Point(*point) for point in ((0, 0), (30, 0), (30, 10), (10, 10), (10, 30), (0, 30))])
+    assert centroid([triangle]) == (Fraction(1, 3), Fraction(1, 3))
+    assert centroid([corner]) == (11, 11)
+
+    # (1/2 * 1/3 + 500 * 11) / (1/2 + 500) in both axes
+    assert centroid([triangle, corner]) == (Fraction(33001, 3003), Fraction(33001, 3003))
+
+
+# DRAWN PAIR
+def test_common_centroid_pair_against_its_drawn_pitch(tmp_path):
+    # Two cut columns make each column 0.64 um wide, so the finger pitch is
+    # 0.5 + 0.64 = 1.14 um. The rows dABBAd and dBAABd put the gates at slots
+    # 1 to 4, centred at 0.64 + 0.25 + 1.14 * slot um (2.03, 3.17, 4.31 and
+    # 5.45 um), and each device holds one gate of every slot, so x = 3.74 um.
+    # The first row's gates span y = 0 to 2 um. Its fourth met2 bus ends at
+    # 2 + 0.3 + 0.17 + 0.2 + 3 * 0.46 + 0.32 = 4.37 um, and the second row is
+    # mirrored about 2 * 4.37 + 0.14 = 8.88 um, so its gates are centred at
+    # 7.88 um. Each device has two gates in each row, so y = 4.44 um.
+    values = {"cell": "hand", "family": "pairs", "device": "nfet", "pattern": "common_centroid",
+              "w": 2000, "l": 500, "fingers": 4}
+    result, = check_layout(write(draw_cell(values), tmp_path))
+    assert result.problems == []
+    devices = result.groups[0].devices
+    assert devices["DA"].centroid == devices["DB"].centroid == (3740, 4440)
+    assert devices["DA"].fingers == devices["DB"].fingers == 4
+
+
+# NOT MATCHED
+TAIL = PAIR + ("S GT T",)
+
+
+def test_tail_of_another_size_is_not_matched(tmp_path):
+    cell = draw("tail", line(*TAIL))
+    gate = 4 * ISLAND + SD_WIDTH
+    cell.add("poly", Box(gate - 100, -600, gate, WIDTH + 130))
+    result, = check_layout(write(cell, tmp_path))
+    assert result.problems == [] and sorted(result.groups[0].devices) == ["DA", "DB"]
+
+
+# The check knows a matched group only as devices of one finger size that
+# share a net, so a tail of the pair's own finger size joins the group and
+# the pair fails. The channel's comparator pair will need its devices named.
+@pytest.mark.xfail(strict=True, reason="listed miss: a tail of the pair's finger size is taken into the pair")
+def test_tail_of_the_same_size_is_not_matched(tmp_path):
+    result, = check_layout(write(draw("tail", line(*TAIL)), tmp_path))
+    assert result.problems == []
+
+
+# NO MATCHED PAIR
+@pytest.mark.parametrize("tokens, words", [
+    ("D G S", "no matched pair, 1 device,"),
+    ("S S S G D", "no matched pair, 1 device and 1 shorted dummy finger left out"),
+])
+def test_single_device_fails(tmp_path, tokens, words):
+    problems = check_file(write(draw("single", [(0, 0, tokens)]), tmp_path))
+    assert len(problems) == 1 and words in problems[0]
+
+
+def test_gate_that_does_not_extract_fails(tmp_path):
+    cell = draw("stub", ABBA)
+    cell.add("poly", Box(200, 300, 300, 1300))
+    problems = check_file(write(cell, tmp_path))
+    assert len(problems) == 1 and "gate at (0.2, 0.3) to (0.3, 1) um not extracted" in problems[0]
+
+
+# UNREADABLE INPUT
+def garbled(path):
+    path.write_bytes(random.Random(7).randbytes(4096))
+
+
+def empty(path):
+    gdstk.Library().write_gds(path)
+
+
+def bare(path):
+    cell = gdstk.Cell("bare")
+    cell.add(gdstk.rectangle((0, 0), (1, 1), *layer("met1")))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(path)
+
+
+def folder(path):
+    path.mkdir()
+
+
+@pytest.mark.parametrize("make, message", [
+    (None, "no such file"),
+    (folder, "not a regular file"),
+    (garbled, "not a GDS stream"),
+    (empty, "no top cell"),
+    (bare, "no matched pair, no gate"),
+])
+def test_bad_input_fails(tmp_path, make, message):
+    path = tmp_path / "bad.gds"
+    if make:
+        make(path)
+    problems = check_file(path)
+    assert len(problems) == 1 and message in problems[0]
+
+
+# COMMAND LINE
+def run(*paths):
+    return subprocess.run([sys.executable, "-m", "rinprim.checks.centroid", *map(str, paths)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_cli_exit_codes(tmp_path):
+    good = write(draw("good", ABBA), tmp_path)
+    bad = tmp_path / "bad.gds"
+    garbled(bad)
+
+    passed = run(good)
+    assert passed.returncode == 0
+    assert passed.stdout == "good: centroids coincide (1 group, 2 devices, worst DA and DB, dx 0.0 nm, dy 0.0 nm)\n"
+    assert run(bad).returncode == 1
+    assert run(good, bad).returncode == 1
+    assert run().returncode == 1

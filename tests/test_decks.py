@@ -1,0 +1,101 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from rinprim import params
+from rinprim.build import draw
+from rinprim.netlist import subckt
+from rinprim.sweep import ROOT
+
+
+def sweep(family):
+    return [values for path in sorted((ROOT / "tests/cases").glob("*.yaml")) for values in params.load(path)
+            if values["family"] == family]
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the configuration, the decks and the built schematics, to plant a fault in."""
+    spice = ROOT / "build/spice"
+    cells = [values["cell"] for family in ("devices", "pairs", "mirrors") for values in sweep(family)]
+    missing = [cell for cell in cells if not (spice / f"{cell}.spice").is_file()]
+    assert not missing, f"no schematic of {', '.join(missing)}; run make cells first"
+    copy = tmp_path / "project"
+    for folder in ("signoff", "benches", "build/spice"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    return copy
+
+
+def simulate(project, bench, figure):
+    """One family deck on every schematic at tt, through signoff: its verdict and every figure it printed."""
+    out = project / "sim"
+    run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--schematic", "--corner", "tt",
+                          "--out", str(out)], cwd=project, capture_output=True, text=True, timeout=600)
+    log = out / f"spec/{bench}/tt/run.log"
+    assert log.is_file(), run.stdout[-2000:] + run.stderr[-2000:]
+    return run, [float(value) for value in re.findall(rf"^{figure} = (\S+)$", log.read_text(), re.M)]
+
+
+def refinger(project, cell, instance, fingers):
+    """Rewrite one instance of a built schematic with another finger count."""
+    path = project / f"build/spice/{cell}.spice"
+    text, count = re.subn(rf"^(X{instance} .* )mult=\d+ m=\d+$", rf"\g<1>mult={fingers} m={fingers}",
+                          path.read_text(), flags=re.M)
+    assert count == 1
+    path.write_text(text)
+
+
+# DEVICES
+def test_schematics_match_their_reference_and_a_doubled_device_is_seen(project):
+    # The doubled cell keeps its name and is drawn with twice its fingers, so
+    # its current is exactly twice that of its reference.
+    doubled = "rin_pfet_w2_l0p5_nf2_dummies"
+    cells = sweep("devices")
+    chosen = next(values for values in cells if values["cell"] == doubled)
+    (project / f"build/spice/{doubled}.spice").write_text(subckt(draw(dict(chosen, nf=2 * chosen["nf"]))))
+
+    run, figures = simulate(project, "devices", "id_error_pct")
+    assert run.returncode == 1 and "row device_current, missed on the schematic" in run.stdout, run.stdout
+    assert len(figures) == len(cells)
+    for values, figure in zip(cells, figures):
+        if values["cell"] == doubled:
+            assert abs(figure - 100) < 0.1
+        else:
+            assert figure < 0.01, values["cell"]
+
+
+# PAIRS
+def test_balanced_pairs_and_a_short_half_is_seen(project):
+    # With four fingers against three, the difference over the mean is
+    # 1 / 3.5, or 28.57 %.
+    short = "rin_nfet_pair_cc_w2_l0p5_f4"
+    refinger(project, short, "MB", 3)
+    cells = sweep("pairs")
+
+    run, figures = simulate(project, "pairs", "imbalance_pct")
+    assert run.returncode == 1 and "row pair_balance, missed on the schematic" in run.stdout, run.stdout
+    assert len(figures) == len(cells)
+    for values, figure in zip(cells, figures):
+        if values["cell"] == short:
+            assert abs(figure - 100 / 3.5) < 0.01
+        else:
+            assert figure < 0.001, values["cell"]
+
+
+# MIRRORS
+def test_exact_mirrors_and_a_short_output_is_seen(project):
+    # Seven fingers where the ratio of 4 asks for eight is 12.5 % low.
+    short = "rin_nfet_mirror_w1_l2_r4"
+    refinger(project, short, "MOUT1", 7)
+    outputs = [(values["cell"], index) for values in sweep("mirrors") for index in range(len(values["ratios"]))]
+
+    run, figures = simulate(project, "mirrors", "ratio_error_pct")
+    assert run.returncode == 1 and "row mirror_ratio, missed on the schematic" in run.stdout, run.stdout
+    assert len(figures) == len(outputs)
+    for (cell, index), figure in zip(outputs, figures):
+        if cell == short:
+            assert abs(figure - 12.5) < 0.01
+        else:
+            assert figure < 0.001, (cell, index)

@@ -1,0 +1,145 @@
+from fractions import Fraction
+
+import pytest
+
+from rinprim.build import draw
+from rinprim.cell import DrawError
+from rinprim.netlist import subckt
+from rinprim.pairs import Member, column_nets, common_centroid, interdigitated, mirror_row
+
+PAIR = {"A": Member("MA", "DA", "GA", 2), "B": Member("MB", "DB", "GB", 2)}
+
+
+def mean_slots(rows):
+    """Mean slot and mean row of every letter, from the pattern alone."""
+    places = {}
+    for row, slots in enumerate(rows):
+        for slot, letter in enumerate(slots):
+            places.setdefault(letter, []).append((slot, row))
+    return {letter: (Fraction(sum(s for s, _ in found), len(found)), Fraction(sum(r for _, r in found), len(found)))
+            for letter, found in places.items()}
+
+
+# PATTERNS
+def test_pair_patterns():
+    assert interdigitated(2) == ["ABBA"]
+    assert interdigitated(4) == ["ABBAABBA"]
+    assert common_centroid(2) == ["AB", "BA"]
+    assert common_centroid(4) == ["ABBA", "BAAB"]
+    assert common_centroid(6) == ["ABBAAB", "BAABBA"]
+
+
+@pytest.mark.parametrize("pattern", [interdigitated, common_centroid])
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8])
+def test_pair_patterns_share_one_centroid(pattern, fingers):
+    rows = pattern(fingers)
+    places = mean_slots(rows)
+    assert places["A"] == places["B"]
+    assert sum(row.count("A") for row in rows) == fingers
+    for row in rows:
+        column_nets(row, PAIR)
+
+
+@pytest.mark.parametrize("ratios, row", [
+    ((1,), "ABBA"),
+    ((2,), "BBAABB"),
+    ((4,), "BBBBAABBBB"),
+    ((1, 2), "ACCBBCCA"),
+])
+def test_mirror_rows(ratios, row):
+    counts = {"A": 2, **{"BCD"[index]: 2 * ratio for index, ratio in enumerate(ratios)}}
+    assert mirror_row(counts) == row
+    assert row == row[::-1]
+    assert {letter: row.count(letter) for letter in counts} == counts
+    assert len(set(mean_slots([row]).values())) == 1
+
+
+def orientations(rows, members):
+    """Fingers of each device with their drain on the left and on the right."""
+    found = {}
+    for row in rows:
+        nets = column_nets(row, members)
+        for slot, letter in enumerate(row):
+            left = nets[slot] == members[letter].drain
+            found.setdefault(letter, [0, 0])[0 if left else 1] += 1
+    return found
+
+
+# Each device must see the current flow both ways equally often, so that an
+# asymmetry between source and drain sides cancels within the device.
+@pytest.mark.parametrize("rows", [interdigitated(2), interdigitated(6), common_centroid(2), common_centroid(6),
+                                  common_centroid(8)])
+def test_pairs_flow_both_ways(rows):
+    assert all(left == right for left, right in orientations(rows, PAIR).values())
+
+
+@pytest.mark.parametrize("counts", [{"A": 2, "B": 2}, {"A": 2, "B": 8}, {"A": 2, "B": 2, "C": 4}])
+def test_mirrors_flow_both_ways(counts):
+    members = {letter: Member(letter, f"D{letter}", "REF", count) for letter, count in counts.items()}
+    assert all(left == right for left, right in orientations([mirror_row(counts)], members).values())
+
+
+def test_mirror_with_no_symmetric_row_is_refused():
+    with pytest.raises(DrawError, match="no symmetric row holds devices of 2, 2, 2 fingers"):
+        mirror_row({"A": 2, "B": 2, "C": 2})
+    assert mirror_row({"A": 4, "B": 4, "C": 4}) == "AABBCCCCBBAA"
+
+
+# COLUMN NETS
+def test_column_nets():
+    assert column_nets("dABBAd", PAIR) == ["DA", "DA", "S", "DB", "S", "DA", "DA"]
+    assert column_nets("dAAd", PAIR) == ["S", "S", "DA", "S", "S"]
+
+
+@pytest.mark.parametrize("slots, message", [("ABAB", "share a drain column"), ("dd", "no conducting finger")])
+def test_impossible_rows_are_refused(slots, message):
+    with pytest.raises(DrawError, match=message):
+        column_nets(slots, PAIR)
+
+
+# DRAWN CELLS
+def pair(**values):
+    values = {"cell": "dut", "family": "pairs", "device": "nfet", "pattern": "common_centroid",
+              "w": 1000, "l": 500, "fingers": 2, **values}
+    return draw(values)
+
+
+def mirror(**values):
+    values = {"cell": "dut", "family": "mirrors", "device": "nfet", "w": 1000, "l": 1000, "reference": 2,
+              "ratios": (1, 2), **values}
+    return draw(values)
+
+
+# A row of two fingers, one of each device, still has a column between two
+# conducting gates, so it gets a cut column beside each gate under 1 um.
+@pytest.mark.parametrize("l, strips", [(500, 2), (995, 2), (1000, 1)])
+def test_one_cut_rule_for_the_whole_row(l, strips):
+    cell = pair(l=l)
+    diffs = cell.boxes["diff"]
+    assert len(diffs) == 2
+    for diff in diffs:
+        xs = {cut.center[0] for cut in cell.boxes["licon1"] if diff.x0 < cut.x0 and cut.x1 < diff.x1
+              and diff.y0 < cut.y0 and cut.y1 < diff.y1}
+        assert len(xs) == 5 * strips      # four fingers with their dummies, five columns
+
+
+def test_pair_netlist_lists_each_device_once():
+    text = subckt(pair(device="pfet", fingers=4, l=1000))
+    assert ".subckt dut DA DB GA GB S VDD" in text
+    assert "XMA DA GA S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 mult=4 m=4" in text
+    assert "XMB DB GB S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 mult=4 m=4" in text
+    assert text.count("\nX") == 2
+
+
+def test_mirror_netlist_ties_the_reference_as_a_diode():
+    text = subckt(mirror())
+    assert ".subckt dut REF OUT1 OUT2 S VSS" in text
+    assert "XMREF REF REF S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 mult=2 m=2" in text
+    assert "XMOUT1 OUT1 REF S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 mult=2 m=2" in text
+    assert "XMOUT2 OUT2 REF S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 mult=4 m=4" in text
+
+
+def test_ports_on_metal():
+    cell = pair()
+    assert [(port.name, port.layer) for port in cell.ports] == [
+        ("DA", "met2"), ("DB", "met2"), ("GA", "met2"), ("GB", "met2"), ("S", "met1"), ("VSS", "met1")]

@@ -29,7 +29,7 @@ make test   # make, the unit tests, the own layout checks, signoff run, and the 
 
 | Path | Contents |
 | --- | --- |
-| rinprim/ | The library: layer map and rules (tech), parameter sets (params), cells, devices, rings, netlists, LEF, the build |
+| rinprim/ | The library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build |
 | rinprim/checks/ | Own layout checks that read only the GDS |
 | tests/cases/ | The sweep, one YAML file per primitive family |
 | tests/faults/ | Planted faults, each a patch that a sign-off run applies to a copy |
@@ -55,12 +55,30 @@ This writes build/gds/CELL.gds, build/spice/CELL.spice and build/lef/CELL.lef fo
   dummies: true     # default false
 ```
 
+Pairs and mirrors are swept in tests/cases/pairs.yaml and tests/cases/mirrors.yaml:
+
+```yaml
+- cell: rin_nfet_pair_cc_w2_l0p5_f4
+  device: nfet
+  pattern: common_centroid   # or interdigitated
+  w: 2
+  l: 0.5
+  fingers: 4                 # per device, even
+- cell: rin_pfet_mirror_w1_l2_r1_2
+  device: pfet
+  w: 1
+  l: 2
+  reference: 2               # fingers of the diode-connected reference, default 2
+  ratios: [1, 2]             # one output per ratio, each ratio times the reference's fingers
+```
+
 A missing or unknown key, a length off the 5 nm grid or below its rule, and YAML that cannot be read stop the build with one message that names the file, the cell, the key and the rule. Every file is checked before anything is drawn. The views are placed only when every cell of the build has all three, so a cell that fails to draw or to get its LEF leaves every earlier output as it was. The Magic run that writes the LEFs times out after 60 s plus 10 s per cell.
 
-After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.toml and benches/devices.sp, and a unit test fails while they are stale.
+After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.toml and the three family decks (benches/devices.sp, benches/pairs.sp and benches/mirrors.sp), and a unit test and `make check-sweep` fail while they are stale.
 
 ## Own checks
 
 | Target | Check |
 | --- | --- |
 | `make check-rings` | Every diffusion of every swept cell lies inside a closed tap ring, each ring has one hole, and each ring is tied through its contacts to met1 that carries a supply label of its polarity |
+| `make check-centroid` | The devices of every swept pair and mirror, found from the GDS alone, have area-weighted gate centroids within 5 nm of each other in x and in y |

@@ -75,6 +75,32 @@ devices.id_error_pct is the absolute difference in % between the drain current o
 
 The worst case is now the twelve-finger nfet of w = 5 um and l = 0.5 um at ff, with 1.36 % and a margin of 0.64 %. The narrow twelve-finger nfet follows with 1.36 % (1.355 % against 1.360 %). Short nfets at ff remain the worst, because their current is highest. The last six cells were added with the repair above: the three narrow cells that missed, a wide twelve-finger nfet, and one cell on each side of the 1 um bound with two cuts per cut column. Every cell of the same run passed drc in Magic and KLayout, lvs, pex, lef and original, and `make check-rings` found every ring closed and tied.
 
+## Matched pairs and mirrors
+
+A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy finger at each end of every row. Every conducting finger has the common source S on one side and its own device's drain on the other, so source and drain columns alternate along the row and a drain column is only ever shared by two fingers of one device. A row whose order would need a drain column between two devices is refused. Each finger has its own poly contact above the diffusion, because fingers of different devices alternate and no poly bar can join them. The source columns are strapped down to a met1 source bus below the row. The drain columns and the gate contacts rise on met1 to one met2 bus per net above the gate contacts, each through one via on a 0.32 um landing pad. A row is drawn with one cut rule for all its columns (design review D5), so under l = 1 um every column between two conducting gates holds a cut column beside each gate, whichever devices the gates belong to.
+
+- **Interdigitated pair.** One row of ABBA, repeated once for every two fingers per device. Each ABBA group has both centroids at its middle.
+- **Common-centroid pair.** Two rows, the first starting ABBA and the second the same row with A and B exchanged (BAAB), each row holding half the fingers of each device. Every slot then holds one finger of each device over the two rows, and each device has the same number of fingers in each row, so both centroids fall on the middle of the cell in x and in y. The second row is drawn mirrored above the first, and the two sets of met2 buses meet between the rows. A met1 joiner beyond the row ends ties each net's two buses, DA and GA on the left and DB and GB on the right. The two source buses are tied on both sides.
+- **Mirror.** One row holding the diode-connected reference (REF, its drain and every gate) and each output as ratio times the reference's fingers. The row reads the same from both ends, so every device's centroid sits at the middle of the row. Fingers pair up around drain columns, so a row is a run of two-finger units with, where needed, one finger of a single device at each end, and such a row is symmetric only when at most one device has an odd number of units. The generator tries the rows with no end fingers first, then each device at the ends. A set that has no symmetric row, such as a two-finger reference with two outputs of ratio 1, is refused with a message. A reference of four fingers draws it.
+
+| Reference fingers, ratios | Row (A reference, B, C outputs) |
+| --- | --- |
+| 2, 1 | ABBA |
+| 2, 2 | BBAABB |
+| 2, 4 | BBBBAABBBB |
+| 2, 1 and 2 | ACCBBCCA |
+
+| Port | Pair | Mirror |
+| --- | --- | --- |
+| DA, DB | Drains (met2) | |
+| GA, GB | Gates (met2) | |
+| REF | | Reference drain and every gate (met2) |
+| OUT1, OUT2, ... | | Output drains (met2) |
+| S | Common source (met1) | Common source (met1) |
+| VSS or VDD | Body and ring (met1) | Body and ring (met1) |
+
+The netlist gives each device once with its total fingers, in the finger form of the devices (XMA DA GA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 mult=4 m=4). The mirror's reference is written XMREF REF REF S VSS, and its outputs XMOUT1, XMOUT2 and so on.
+
 ## Ring check
 
 `make check-rings` reads only the GDS of every swept cell. It merges the tap layer, and every diffusion must lie in the hole of a tap polygon with exactly one hole. The ring's polarity comes from its implant and well, and the ring must reach met1 through licon, li1 and mcon, where a label of its polarity (VSS, VGND, VNB, VSUB or GND for p+, VDD, VPWR, VPB or VCC for an n-well ring) must sit. The fault guard_ring_gap cuts a 0.3 um gap into the right side of every ring, and the check then reports "open ring" for each cell.
