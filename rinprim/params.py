@@ -33,10 +33,13 @@ class Length:
 @dataclass(frozen=True)
 class Count:
     least: int = 1
+    even: bool = False
 
     def parse(self, value):
         if isinstance(value, bool) or not isinstance(value, int):
             return None, f"{value!r} is not a whole number"
+        if self.even and (value < self.least or value % 2):
+            return None, f"{value} is not an even number of at least {self.least}"
         if value < self.least:
             return None, f"{value} is below {self.least}"
         return value, None
@@ -75,18 +78,6 @@ class Ratios:
         return tuple(value), None
 
 
-@dataclass(frozen=True)
-class Even:
-    least: int = 2
-
-    def parse(self, value):
-        if isinstance(value, bool) or not isinstance(value, int):
-            return None, f"{value!r} is not a whole number"
-        if value < self.least or value % 2:
-            return None, f"{value} is not an even number of at least {self.least}"
-        return value, None
-
-
 REQUIRED = object()
 
 # PARAMETER SETS BY FAMILY
@@ -103,7 +94,7 @@ FAMILIES = {
         "pattern": (Choice(("interdigitated", "common_centroid")), REQUIRED),
         "w": (Length("diff/tap.2"), REQUIRED),
         "l": (Length("poly.1b"), REQUIRED),
-        "fingers": (Even(2), REQUIRED),
+        "fingers": (Count(2, even=True), REQUIRED),
     },
     "mirrors": {
         "device": (Choice(("nfet", "pfet")), REQUIRED),

@@ -32,97 +32,84 @@ def cells_toml(sets):
     return "\n".join(lines)
 
 
-def devices_deck(sets):
-    source = sets[0][0] if sets else f"{CASES}/devices.yaml"
-    lines = [
-        "* Thick-oxide devices after extraction against the kit devices",
-        "* " + GENERATED.format(source=source),
-        "*",
-        "* Magic extracts a multi-finger device as one device per finger, and the kit's",
-        "* corner threshold shift is computed from an instance's whole w. The kit device",
-        "* is therefore written as nf single fingers (m = nf), so that this figure holds",
-        "* the layout's parasitics alone.",
-        "",
-        ".param vgs=1.0 vds=1.65",
-        "",
-    ] + BIAS
+def deck(family, title, notes, bias, sets, instance):
+    """A family deck: its title and notes, the bias, then each swept cell with its measures."""
+    source = sets[0][0] if sets else f"{CASES}/{family}.yaml"
+    lines = [f"* {title}", "* " + GENERATED.format(source=source)]
+    if notes:
+        lines += ["*"] + [f"* {note}" for note in notes]
+    lines += [""] + bias
     measures = []
     for index, (_, values) in enumerate(sets, 1):
+        cell, measured = instance(index, values)
+        lines += ["", f"* {values['cell']}"] + cell
+        measures += measured
+    lines += ["", ".control", "set num_threads=1", "op"] + measures + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def devices_deck(sets):
+    def instance(index, values):
         drain, gate, source = ("dn", "gn", "0") if values["device"] == "nfet" else ("dp", "gp", "sp")
         w, l, nf = values["w"] / 1000, values["l"] / 1000, values["nf"]
-        lines += [
-            "",
-            f"* {values['cell']}",
+        model = MODELS[values["device"]]
+        return [
             f"Vcell{index} {drain} cell{index} 0",
             f"Xcell{index} cell{index} {gate} {source} {source} {values['cell']}",
             f"Vkit{index} {drain} kit{index} 0",
-            f"Xkit{index} kit{index} {gate} {source} {source} {MODELS[values['device']]} w={w:g} l={l:g} nf=1 mult={nf} m={nf}",
-        ]
-        measures += [
+            f"Xkit{index} kit{index} {gate} {source} {source} {model} w={w:g} l={l:g} nf=1 mult={nf} m={nf}",
+        ], [
             f"let error{index} = 100 * abs(i(Vcell{index}) / i(Vkit{index}) - 1)",
             f'echo "id_error_pct = $&error{index}"',
         ]
-    lines += ["", ".control", "set num_threads=1", "op"] + measures + [".endc", ".end", ""]
-    return "\n".join(lines)
+
+    notes = [
+        "Magic extracts a multi-finger device as one device per finger, and the kit's",
+        "corner threshold shift is computed from an instance's whole w. The kit device",
+        "is therefore written as nf single fingers (m = nf), so that this figure holds",
+        "the layout's parasitics alone.",
+    ]
+    return deck("devices", "Thick-oxide devices after extraction against the kit devices", notes,
+                [".param vgs=1.0 vds=1.65", ""] + BIAS, sets, instance)
 
 
 def pairs_deck(sets):
-    source = sets[0][0] if sets else f"{CASES}/pairs.yaml"
-    lines = [
-        "* Matched pairs after extraction, balance of the two halves",
-        "* " + GENERATED.format(source=source),
-        "",
-        ".param vgs=1.0 vds=1.65",
-        "",
-    ] + BIAS
-    measures = []
-    for index, (_, values) in enumerate(sets, 1):
+    def instance(index, values):
         drain, gate, source = ("dn", "gn", "0") if values["device"] == "nfet" else ("dp", "gp", "sp")
-        lines += [
-            "",
-            f"* {values['cell']}",
+        return [
             f"Va{index} {drain} a{index} 0",
             f"Vb{index} {drain} b{index} 0",
             f"Xcell{index} a{index} b{index} {gate} {gate} {source} {source} {values['cell']}",
-        ]
-        measures += [
+        ], [
             f"let imbalance{index} = 200 * abs(i(Va{index}) - i(Vb{index})) / abs(i(Va{index}) + i(Vb{index}))",
             f'echo "imbalance_pct = $&imbalance{index}"',
         ]
-    lines += ["", ".control", "set num_threads=1", "op"] + measures + [".endc", ".end", ""]
-    return "\n".join(lines)
+
+    return deck("pairs", "Matched pairs after extraction, balance of the two halves", [],
+                [".param vgs=1.0 vds=1.65", ""] + BIAS, sets, instance)
 
 
 def mirrors_deck(sets):
-    source = sets[0][0] if sets else f"{CASES}/mirrors.yaml"
-    lines = [
-        "* Current mirrors after extraction, output current against the drawn ratio",
-        "* " + GENERATED.format(source=source),
-        "*",
-        "* Vref holds the reference's gate and drain at Vgs = 1.0 V, which sets the",
-        "* reference current, and each output is held at the same voltage.",
-        "",
-        ".param vgs=1.0",
-        "",
-        "* BIAS",
-        "Vgn gn 0 {vgs}",
-        "Vsp sp 0 {vdd}",
-        "Vgp gp 0 {vdd-vgs}",
-    ]
-    measures = []
-    for index, (_, values) in enumerate(sets, 1):
+    def instance(index, values):
         bias, source = ("gn", "0") if values["device"] == "nfet" else ("gp", "sp")
         outputs = [f"out{index}_{output}" for output in range(1, len(values["ratios"]) + 1)]
-        lines += ["", f"* {values['cell']}", f"Vref{index} {bias} ref{index} 0"]
-        lines += [f"V{node} {bias} {node} 0" for node in outputs]
+        lines = [f"Vref{index} {bias} ref{index} 0"] + [f"V{node} {bias} {node} 0" for node in outputs]
         lines.append(f"Xcell{index} ref{index} {' '.join(outputs)} {source} {source} {values['cell']}")
+        measures = []
         for node, ratio in zip(outputs, values["ratios"]):
             measures += [
                 f"let error_{node} = 100 * abs(i(V{node}) / ({ratio} * i(Vref{index})) - 1)",
                 f'echo "ratio_error_pct = $&error_{node}"',
             ]
-    lines += ["", ".control", "set num_threads=1", "op"] + measures + [".endc", ".end", ""]
-    return "\n".join(lines)
+        return lines, measures
+
+    notes = [
+        "Vref holds the reference's gate and drain at Vgs = 1.0 V, which sets the",
+        "reference current, and each output is held at the same voltage.",
+    ]
+    bias = [".param vgs=1.0", "", "* BIAS", "Vgn gn 0 {vgs}", "Vsp sp 0 {vdd}", "Vgp gp 0 {vdd-vgs}"]
+    return deck("mirrors", "Current mirrors after extraction, output current against the drawn ratio", notes,
+                bias, sets, instance)
 
 
 DECKS = {"devices": devices_deck, "pairs": pairs_deck, "mirrors": mirrors_deck}

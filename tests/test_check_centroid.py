@@ -1,13 +1,12 @@
-import random
 import subprocess
 import sys
 from fractions import Fraction
 from pathlib import Path
 
-import gdstk
 import klayout.db as db
 import pytest
 
+from gdsfiles import bare, empty, folder, garbled
 from rinprim import tech
 from rinprim.build import draw as draw_cell
 from rinprim.cell import Box, Cell
@@ -207,26 +206,6 @@ def test_gate_that_does_not_extract_fails(tmp_path):
 
 
 # UNREADABLE INPUT
-def garbled(path):
-    path.write_bytes(random.Random(7).randbytes(4096))
-
-
-def empty(path):
-    gdstk.Library().write_gds(path)
-
-
-def bare(path):
-    cell = gdstk.Cell("bare")
-    cell.add(gdstk.rectangle((0, 0), (1, 1), *layer("met1")))
-    library = gdstk.Library()
-    library.add(cell)
-    library.write_gds(path)
-
-
-def folder(path):
-    path.mkdir()
-
-
 @pytest.mark.parametrize("make, message", [
     (None, "no such file"),
     (folder, "not a regular file"),

@@ -1,4 +1,3 @@
-import random
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from gdsfiles import bare, empty, folder, garbled
 from rinprim import tech
 from rinprim.cell import Cell
 from rinprim.checks.rings import check_file
@@ -92,24 +92,9 @@ def test_open_ring_beside_closed_ring(tmp_path, first):
 
 
 # UNREADABLE INPUT
-def garbled(path):
-    path.write_bytes(random.Random(7).randbytes(4096))
-
-
-def empty(path):
-    gdstk.Library().write_gds(path)
-
-
-def bare(path):
-    cell = gdstk.Cell("bare")
-    cell.add(gdstk.rectangle((0, 0), (1, 1), *layer("met1")))
-    library = gdstk.Library()
-    library.add(cell)
-    library.write_gds(path)
-
-
 @pytest.mark.parametrize("make, message", [
     (None, "no such file"),
+    (folder, "not a regular file"),
     (garbled, "not a GDS stream"),
     (empty, "no top cell"),
     (bare, "no guarded diffusion"),

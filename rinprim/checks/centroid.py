@@ -1,4 +1,3 @@
-import argparse
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -332,26 +331,9 @@ def check_file(path):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rinprim.checks.centroid",
-                                     description="Check that the devices of every matched pair or mirror share "
-                                                 "one gate centroid.")
-    parser.add_argument("gds", nargs="*", help="GDS files to check")
-    arguments = parser.parse_args(argv)
-    if not arguments.gds:
-        parser.print_usage(sys.stderr)
-        print("no GDS file given", file=sys.stderr)
-        return 1
-
-    failed = False
-    for path in arguments.gds:
-        for result in check_layout(path):
-            if result.problems:
-                failed = True
-                for problem in result.problems:
-                    print(problem)
-                continue
-            print(summary(result))
-    return 1 if failed else 0
+    return gds.main(argv, "python3 -m rinprim.checks.centroid",
+                    "Check that the devices of every matched pair or mirror share one gate centroid.",
+                    check_layout, summary)
 
 
 if __name__ == "__main__":

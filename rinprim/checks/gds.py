@@ -1,3 +1,5 @@
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -49,3 +51,24 @@ def read(path):
     if not tops:
         raise InputError(f"{path}: no top cell in the GDS")
     return layout, tops, kit
+
+
+def main(argv, prog, description, check_layout, summary):
+    """Command line of a check: every problem of every cell, or its pass line; exit 1 on any problem."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("gds", nargs="*", help="GDS files to check")
+    arguments = parser.parse_args(argv)
+    if not arguments.gds:
+        parser.print_usage(sys.stderr)
+        print("no GDS file given", file=sys.stderr)
+        return 1
+
+    failed = False
+    for path in arguments.gds:
+        for result in check_layout(path):
+            failed = failed or bool(result.problems)
+            for problem in result.problems:
+                print(problem)
+            if not result.problems:
+                print(summary(result))
+    return 1 if failed else 0

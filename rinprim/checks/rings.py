@@ -1,4 +1,3 @@
-import argparse
 import sys
 from dataclasses import dataclass, field
 
@@ -152,25 +151,9 @@ def check_file(path):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rinprim.checks.rings",
-                                     description="Check that every diffusion is inside a closed, tied guard ring.")
-    parser.add_argument("gds", nargs="*", help="GDS files to check")
-    arguments = parser.parse_args(argv)
-    if not arguments.gds:
-        parser.print_usage(sys.stderr)
-        print("no GDS file given", file=sys.stderr)
-        return 1
-
-    failed = False
-    for path in arguments.gds:
-        for result in check_layout(path):
-            if result.problems:
-                failed = True
-                for problem in result.problems:
-                    print(problem)
-            else:
-                print(f"{result.name}: rings closed and tied ({result.rings})")
-    return 1 if failed else 0
+    return gds.main(argv, "python3 -m rinprim.checks.rings",
+                    "Check that every diffusion is inside a closed, tied guard ring.",
+                    check_layout, lambda result: f"{result.name}: rings closed and tied ({result.rings})")
 
 
 if __name__ == "__main__":
