@@ -3,7 +3,7 @@ Design review
 
 This table carries every finding of the plan's review (R1 to R17) and three cases of a second review (C1 to C3). Each row gives the failing case, its severity, the fix the project takes and the test or run that covers it.
 
-Only the first step of the primitive library exists so far. Its covering items are the guard-ring check (tests/test_check_rings.py, run by ``make check-rings``), the devices deck benches/devices.sp run by ``signoff run signoff/primitives.toml``, which holds the drain current of each extracted device against the kit device, and the CI time budget in doc/ci_budget.md, measured on two cores. Nothing of the channel exists yet. A finding covered by a later part names that part by its key in signoff/pending, and stays open until the part lands.
+The first two steps of the primitive library exist: devices with their guard rings, then matched pairs and mirrors. Their covering items are the guard-ring check (tests/test_check_rings.py, run by ``make check-rings``), the centroid check (tests/test_check_centroid.py, run by ``make check-centroid``), the devices, pairs and mirrors decks run by ``signoff run signoff/primitives.toml``, which hold each extracted cell against the kit device or its own drawn ratio, the two planted faults of that run, and the CI time budget in doc/ci_budget.md, measured on two cores. Nothing of the channel exists yet. A finding covered by a later part names that part by its key in signoff/pending, and stays open until the part lands.
 
 The figures in the R rows are those of the plan's review, from its hand calculations and its check of the linear chain (the architecture, section "Starting sizes and budgets"). They were not run again here.
 
@@ -68,7 +68,7 @@ Plan review
      - The preamplifier input is a single device, so the channel entry of pair_off_centroid could not be planted and its row would block release.
      - medium
      - The comparator's differential input pair is drawn common-centroid and carries the fault.
-     - pair_off_centroid entry in channel.toml with the channel layout (unbuilt:channel:layout, unbuilt:fault:pair_off_centroid).
+     - pair_off_centroid entry in channel.toml with the channel layout (unbuilt:channel:layout, channel:faults:pair_off_centroid). The library's own pair_off_centroid entry in primitives.toml runs the centroid check on the swept common-centroid pairs and is caught there now. The channel's pair must be named to the check (P1).
    * - R11
      - At the first landing the channel fault rows and the centroid fault row cover no failing item, and signoff fails such a row.
      - high, fixed in the plan's wording
@@ -176,8 +176,8 @@ Rows D1 to D3 and D8 came from building device cells outside the sweep and judgi
    * - D5
      - The rule of D1 is decided per device. A pair or mirror whose devices alternate along one diffusion (one finger per half, for example) has columns between two conducting gates of different devices, and a rule per device would leave them with one cut column.
      - medium
-     - Not built yet. The pair and mirror generators must decide per column, so that every column between two conducting gates of a short-gate row gets a cut column beside each gate, with one cut-count rule for the whole row.
-     - pairs.imbalance_pct and mirrors.ratio_error_pct with the pair and mirror generators (unbuilt:primitive:interdigitated_pair, unbuilt:primitive:common_centroid_pair, unbuilt:primitive:mirror).
+     - The pair and mirror generators take one cut rule for each row, from its gate length and its count of conducting fingers, so every column between two conducting gates of a row with l under 1 um holds a cut column beside each gate, whichever devices the gates belong to.
+     - ``test_one_cut_rule_for_the_whole_row`` in tests/test_pairs.py, on a row of one finger of each device at l = 0.5, 0.995 and 1 um. pairs.imbalance_pct and mirrors.ratio_error_pct in ``signoff run signoff/primitives.toml`` (P3).
    * - D6
      - LVS merges parallel fingers by their total width, so a layout that splits a device into other fingers than its netlist (one 2.1 um finger for w = 0.42 um, m = 5) passes LVS although it simulates differently.
      - low
@@ -193,3 +193,43 @@ Rows D1 to D3 and D8 came from building device cells outside the sweep and judgi
      - low
      - The strap over two cut columns is 0.52 um wide, which brings 10 um fingers to 1.64 %. Wider fingers are left as a listed miss. Such a device is drawn with more and narrower fingers.
      - The scan in study/contact_strips, outside CI, which holds the 20 um cell as its one miss. ``test_strap_covers_its_cut_columns`` in tests/test_devices.py.
+
+Pairs and mirrors
+-----------------
+
+These rows came from building the pair and mirror generators and the centroid check, from tries of the check on drawn cells with single gates moved, and from reading the check's grouping rule against the channel's comparator. The figures of P3 are those of ``.ci/run`` on a clean clone at commit a1ca928, held to two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The centroid check knows a matched group only as two or more devices of one polarity and one finger size that share a source or drain net. A tail or cascode device of the pair's own finger size joins the pair's group, and a correct pair then fails as off centroid.
+     - medium
+     - A device of another finger size is kept out of the group. The library's cells hold no third device, so the case is left open there. The channel's comparator pair must be named to the check.
+     - ``test_tail_of_another_size_is_not_matched`` in tests/test_check_centroid.py. The same case with a tail of the pair's size, ``test_tail_of_the_same_size_is_not_matched``, is a listed miss (expected to fail). channel:faults:pair_off_centroid.
+   * - P2
+     - The 5 nm limit holds each device's centroid, so one finger moved by less than the limit times the fingers of its device passes. In the four-finger common-centroid nfet pair, one gate moved by 20 nm moves its device's centroid by exactly 5 nm and passes.
+     - low
+     - None. The limit is the specification's and is kept. The planted fault moves a whole finger pitch, which shifts the common-centroid pairs of the sweep by 161.2 nm to 645 nm in the fault run of ``signoff run signoff/primitives.toml`` at commit a1ca928.
+     - ``test_limit_is_one_grid_step`` in tests/test_check_centroid.py (a gate moved by 10 nm passes with 5 nm, by 20 nm fails with 10 nm). The pair_off_centroid fault of ``signoff run signoff/primitives.toml``.
+   * - P3
+     - The pairs and mirrors decks compare the extracted halves at DC, so they see only the systematic error of the drawing, mostly the resistance of the source paths. Random mismatch is in neither row. The worst figures are 0.013 % (rin_nfet_pair_id_w2_l0p5_f2 at ff) against 0.5 % and 0.067 % (rin_pfet_mirror_w2_l1_r2 at ff) against 1 %.
+     - low
+     - None in the library. The channel's offset deck runs mismatch samples on the threshold (unbuilt:bench:offset).
+     - pair_balance and mirror_ratio in ``signoff run signoff/primitives.toml``. tests/test_decks.py, where a half of three fingers against four reads 28.57 % and an output of seven fingers where the ratio asks for eight reads 12.5 %.
+   * - P4
+     - A mirror whose finger counts have no row that reads the same from both ends cannot have coinciding centroids in one row. A two-finger reference with two outputs of ratio 1 is such a set.
+     - low
+     - The generator refuses it with a message naming the finger counts. A four-finger reference draws the same ratios.
+     - ``test_mirror_with_no_symmetric_row_is_refused`` in tests/test_pairs.py.
+   * - P5
+     - A pattern that gives one device more fingers with its drain on the left than on the right leaves any difference between the two sides of a finger uncancelled, even with coinciding centroids.
+     - low
+     - Every pattern of the generator gives each device as many fingers of each orientation.
+     - ``test_pairs_flow_both_ways`` and ``test_mirrors_flow_both_ways`` in tests/test_pairs.py.

@@ -6,17 +6,18 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 
 | Part | ngspice | DRC | LVS | Wall time |
 | --- | --- | --- | --- | --- |
-| `make deps` (packages already present) | 0 | 0 | 0 | 2.6 s |
-| `make cells` (20 devices, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.9 s |
-| `make unit` (pytest, with the devices deck on every schematic through `signoff sim`) | 1 | 0 | 0 | 10.1 s |
+| `make deps` (packages already present) | 0 | 0 | 0 | 2.2 s |
+| `make cells` (20 devices, 8 pairs and 7 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.8 s |
+| `make unit` (pytest, with the three family decks on every schematic through `signoff sim`) | 3 | 0 | 0 | 14.1 s |
 | `make check-sweep` | 0 | 0 | 0 | 0.4 s |
-| `make check-rings` | 0 | 0 | 0 | 1.0 s |
-| `signoff run signoff/primitives.toml` | 3 | 40 | 20 | 29.8 s |
-| Whole `.ci/run` | 4 | 40 | 20 | 44.4 s |
+| `make check-rings` | 0 | 0 | 0 | 1.5 s |
+| `make check-centroid` | 0 | 0 | 0 | 1.2 s |
+| `signoff run signoff/primitives.toml` | 9 | 70 | 35 | 42.4 s |
+| Whole `.ci/run` | 12 | 70 | 35 | 70.1 s |
 
-The signoff run holds DRC in Magic and in KLayout for each of the 20 cells, one LVS and one RC extraction per cell, the devices deck at tt, ss and ff (one ngspice process each), and the guard_ring_gap fault, which rebuilds the cells and runs the ring check once on a clean copy and once on a faulty one.
+The signoff run holds DRC in Magic and in KLayout for each of the 35 cells, one LVS and one RC extraction per cell, the devices, pairs and mirrors decks at tt, ss and ff (one ngspice process each), and two planted faults. The faults guard_ring_gap and pair_off_centroid each rebuild the cells and run their check once on a clean copy and once on a faulty one.
 
-The parts were timed one by one at commit d7cd652, and the whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on the same commit, in a clean clone that sits beside the locked specification, so the lock check ran too. Commit 8b56487 only widened some straps, and its whole run took 46.6 s under the same conditions.
+The parts were timed one by one at commit a1ca928, and the whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on the same commit, in a clean clone that sits beside the locked specification, so the lock check ran too. The previous figures, at commit d7cd652 with 20 cells and one deck, were 29.8 s for the signoff run and 44.4 s for the whole run. The pairs and mirrors added 15 cells, two decks and one fault, and 25.7 s to the whole run.
 
 ## Cell build
 
@@ -32,4 +33,4 @@ The earlier version of this note gave 7.5 s for the 14 cells of 0288efa. We time
 
 ## Headroom
 
-The sweep and the family decks take under a minute today. Each ngspice process spends about 6 s reading the kit's models, so a new family deck costs about 20 s of CPU for its three corners before any simulation. The channel's decks at three corners and three temperatures, with 40 mismatch samples for the offset deck, will take most of the budget, and the sweep is capped with that in view.
+The sweep, the three family decks and both own checks take a little over a minute today. Each ngspice process spends about 6 s reading the kit's models, so a new family deck costs about 20 s of CPU for its three corners before any simulation. The two decks of the resistors and capacitors will add about that much each. The channel's decks at three corners and three temperatures, with 40 mismatch samples for the offset deck, will take most of the budget, and the sweep is capped with that in view.

@@ -1,4 +1,4 @@
-# Thick-oxide devices and guard rings
+# Thick-oxide devices, pairs, mirrors and guard rings
 
 ## Device drawing
 
@@ -38,7 +38,7 @@ The second cut column widens every multi-finger device under 1 um by 0.35 um per
 | rin_nfet_w0p42_l0p5_nf5 | 16.46 | 22.28 | 2.19 | 1.33 |
 | rin_nfet_w0p5_l0p5_nf4_dummies | 19.19 | 26.18 | 1.99 | 1.25 |
 
-The "before" figures come from `signoff run signoff/primitives.toml` on commit 0288efa with the three new cells added to its sweep, and the "now" figures from the run named under Results.
+The "before" figures come from `signoff run signoff/primitives.toml` on commit 0288efa with the three new cells added to its sweep, and the "now" figures from the run named under Device results.
 
 We chose the bounds of the rule from the scan in study/contact_strips, 107 devices outside the sweep. On commit 0288efa, 32 of them missed the limit at ff, all at l = 0.5 um or 0.6 um and up to 3.93 %, and even single fingers of 0.965 um missed because their second cut had been dropped. From l = 0.995 um up, one cut column kept every cell under 1.4 %. With the rules above, one cell of the scan still misses: the twelve-finger nfet of w = 20 um and l = 0.5 um gives 2.58 % at ff (3.83 % before), because of its strap. A device that wide should be drawn with more and narrower fingers. Below 20 um the worst cell is 1.64 % (nfet, w = 0.6 um, l = 0.5 um, twelve fingers, at ff). Each of its two cut columns holds a single cut, which is the case for every width from 0.42 um to 0.625 um.
 
@@ -46,7 +46,7 @@ We chose the bounds of the rule from the scan in study/contact_strips, 107 devic
 
 The kit computes its corner shift of the threshold from an instance's w, which is the total width of a multi-finger instance, while Magic extracts one device per finger. One instance with nf = 8 carries 9.6 % more current than its own eight fingers at ss and 5.6 % less at ff (study/nf_form). The devices deck therefore writes its kit reference as nf single fingers, so that the figure holds the layout alone. The cell netlists use the same finger form, and the channel netlist must too, because a schematic written with nf would disagree with its extraction by this much. The nf form has a second fault in ngspice. The kit chooses its model bin from w / nf, and for w = 2.1 um with nf = 5 the quotient rounds below the 0.42 um edge of the smallest bin, so the run stops with 'could not find a valid modelname'. The finger form never divides.
 
-## Results
+## Device results
 
 devices.id_error_pct is the absolute difference in % between the drain current of the extracted cell (parasitics "rc") and the kit reference, at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), with the body at the source. The limit is 2 %. The figures below come from `signoff run signoff/primitives.toml` at commit 8b56487, run by .ci/run on a clean clone held to two cores.
 
@@ -100,6 +100,44 @@ A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy fing
 | VSS or VDD | Body and ring (met1) | Body and ring (met1) |
 
 The netlist gives each device once with its total fingers, in the finger form of the devices (XMA DA GA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 mult=4 m=4). The mirror's reference is written XMREF REF REF S VSS, and its outputs XMOUT1, XMOUT2 and so on.
+
+### Results
+
+pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the drawn ratio times the reference current, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit a1ca928, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults.
+
+| Pair | tt (%) | ss (%) | ff (%) |
+| --- | --- | --- | --- |
+| rin_nfet_pair_id_w2_l0p5_f2 | 0.0090 | 0.0058 | 0.0128 |
+| rin_nfet_pair_id_w1_l1_f8 | 0.0003 | 0.0002 | 0.0004 |
+| rin_pfet_pair_id_w2_l0p5_f4 | 0.0023 | 0.0013 | 0.0039 |
+| rin_nfet_pair_cc_w2_l0p5_f4 | 0.0008 | 0.0005 | 0.0011 |
+| rin_nfet_pair_cc_w1_l1_f2 | under 0.0001 | under 0.0001 | under 0.0001 |
+| rin_pfet_pair_cc_w1_l1_f8 | under 0.0001 | under 0.0001 | under 0.0001 |
+| rin_pfet_pair_cc_w2_l0p5_f6 | under 0.0001 | under 0.0001 | under 0.0001 |
+| rin_nfet_pair_id_w0p42_l0p5_f6 | 0.0038 | 0.0024 | 0.0057 |
+
+| Mirror output | tt (%) | ss (%) | ff (%) |
+| --- | --- | --- | --- |
+| rin_nfet_mirror_w2_l1_r1, OUT1 | 0.0005 | 0.0005 | 0.0002 |
+| rin_pfet_mirror_w2_l1_r2, OUT1 | 0.0363 | 0.0172 | 0.0670 |
+| rin_nfet_mirror_w1_l2_r4, OUT1 | 0.0165 | 0.0132 | 0.0201 |
+| rin_pfet_mirror_w1_l2_r1_2, OUT1 | 0.0016 | 0.0044 | 0.0001 |
+| rin_pfet_mirror_w1_l2_r1_2, OUT2 | 0.0021 | 0.0047 | 0.0008 |
+| rin_nfet_mirror_w2_l0p5_r1_2, OUT1 | 0.0311 | 0.0231 | 0.0374 |
+| rin_nfet_mirror_w2_l0p5_r1_2, OUT2 | 0.0097 | 0.0080 | 0.0101 |
+| rin_pfet_mirror_w2_l0p5_r4, OUT1 | 0.0339 | 0.0183 | 0.0530 |
+| rin_pfet_mirror_w2_l4_r1_2, OUT1 | 0.0045 | 0.0109 | 0.0011 |
+| rin_pfet_mirror_w2_l4_r1_2, OUT2 | 0.0050 | 0.0112 | 0.0019 |
+
+Both rows hold with a wide margin, 0.013 % against 0.5 % and 0.067 % against 1 % at worst. Magic's extraction is deterministic, so these figures hold only the drawing's systematic error, which comes from its parasitic resistances between the labels and the fingers. Random mismatch is not part of either row (design review P3). The decks themselves are tested on the schematics in tests/test_decks.py, where a half of three fingers against four reads 28.57 % and an output of seven fingers where the ratio asks for eight reads 12.5 %, the values worked out from the finger counts.
+
+## Centroid check
+
+`make check-centroid` reads the GDS of every swept pair and mirror and nothing of the generator. KLayout's netlist extraction finds each gate as poly over diffusion and ties it to its gate net and its two source and drain nets through licon, li1, mcon, met1, via and met2, with the port labels naming the nets. Fingers of one polarity with the same gate net and the same two source and drain nets form a device, and a finger whose two sides are one net is a dummy and is left out. Two or more devices of one polarity and one finger size that share a source or drain net form a matched group, and each device is named by the label of its other net (DA and DB, or REF, OUT1 and OUT2). The area-weighted centroids of the gates of every two devices of a group must lie within 5 nm of each other in x and in y. The check fails a cell with no matched group, a gate under both implants or neither, a gate that KLayout cannot extract as a transistor, and a file that cannot be read.
+
+For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commit a1ca928 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
+
+The check groups devices by their shared net, so a tail or cascode device of the pair's own finger size would join the pair's group and fail a correct pair. The library's cells hold no such device, and the channel's comparator pair must be named to the check (design review P1).
 
 ## Ring check
 
