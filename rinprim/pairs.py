@@ -224,7 +224,10 @@ def draw_matched(cell, kind, w, l, rows, members, buses, left, right, body):
     if len(rows) > 1:
         top = max(box.y1 for box in lines.values())
         frames.append(Frame(cell, top * 2 + R("m2.2"), flip=True))
-        source, lines = draw_row(frames[1], kind, w, l, DUMMY + rows[1] + DUMMY, members, buses)
+        # The second row takes its buses in the first row's order with A and
+        # B exchanged, which gives both drains the same neighbours.
+        swapped = [bus.translate(SWAP) for bus in buses]
+        source, lines = draw_row(frames[1], kind, w, l, DUMMY + rows[1] + DUMMY, members, swapped)
         sources.append(source)
         sets.append(lines)
         join_rows(cell, frames, sources, sets, left, right)

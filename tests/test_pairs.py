@@ -5,7 +5,7 @@ import pytest
 from rinprim.build import draw
 from rinprim.cell import DrawError
 from rinprim.netlist import subckt
-from rinprim.pairs import Member, column_nets, common_centroid, interdigitated, mirror_row
+from rinprim.pairs import DUMMY, Member, column_nets, common_centroid, interdigitated, mirror_row
 
 PAIR = {"A": Member("MA", "DA", "GA", 2), "B": Member("MB", "DB", "GB", 2)}
 
@@ -77,6 +77,26 @@ def test_pairs_flow_both_ways(rows):
 def test_mirrors_flow_both_ways(counts):
     members = {letter: Member(letter, f"D{letter}", "REF", count) for letter, count in counts.items()}
     assert all(left == right for left, right in orientations([mirror_row(counts)], members).values())
+
+
+def drain_columns(rows):
+    """Drain columns of each device, the row ends with their dummies included."""
+    found = {}
+    for row in rows:
+        for net in column_nets(row, PAIR):
+            found[net] = found.get(net, 0) + 1
+    return found.get("DA", 0), found.get("DB", 0)
+
+
+# A single ABBA row ends in drain columns of A, so A has one column more,
+# and the outer columns of both dummies as well. Two rows of exchanged
+# devices balance them.
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8])
+def test_drain_columns(fingers):
+    da, db = drain_columns([DUMMY + row + DUMMY for row in common_centroid(fingers)])
+    assert da == db
+    da, db = drain_columns([DUMMY + row + DUMMY for row in interdigitated(fingers)])
+    assert (da, db) == (fingers // 2 + 3, fingers // 2)
 
 
 def test_mirror_with_no_symmetric_row_is_refused():
