@@ -197,7 +197,7 @@ Rows D1 to D3 and D8 came from building device cells outside the sweep and judgi
 Pairs and mirrors
 -----------------
 
-These rows came from building the pair and mirror generators and the centroid check, from tries of the check on drawn cells with single gates moved, and from reading the check's grouping rule against the channel's comparator. The figures of P3 are those of ``.ci/run`` on a clean clone at commit a1ca928, held to two cores.
+These rows came from building the pair and mirror generators and the centroid check, from tries of the check on drawn cells with single gates moved, and from reading the check's grouping rule against the channel's comparator. The figures of P3 are those of ``.ci/run`` on a clean clone at commit d2308b7, held to two cores, and those of P6 come from study/pair_capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ These rows came from building the pair and mirror generators and the centroid ch
    * - P2
      - The 5 nm limit holds each device's centroid, so one finger moved by less than the limit times the fingers of its device passes. In the four-finger common-centroid nfet pair, one gate moved by 20 nm moves its device's centroid by exactly 5 nm and passes.
      - low
-     - None. The limit is the specification's and is kept. The planted fault moves a whole finger pitch, which shifts the common-centroid pairs of the sweep by 161.2 nm to 645 nm in the fault run of ``signoff run signoff/primitives.toml`` at commit a1ca928.
+     - None. The limit is the specification's and is kept. The planted fault moves a whole finger pitch, which shifts the common-centroid pairs of the sweep by 161.2 nm to 645 nm in the fault run of ``signoff run signoff/primitives.toml`` at commits a1ca928 and d2308b7.
      - ``test_limit_is_one_grid_step`` in tests/test_check_centroid.py (a gate moved by 10 nm passes with 5 nm, by 20 nm fails with 10 nm). The pair_off_centroid fault of ``signoff run signoff/primitives.toml``.
    * - P3
      - The pairs and mirrors decks compare the extracted halves at DC, so they see only the systematic error of the drawing, mostly the resistance of the source paths. Random mismatch is in neither row. The worst figures are 0.013 % (rin_nfet_pair_id_w2_l0p5_f2 at ff) against 0.5 % and 0.067 % (rin_pfet_mirror_w2_l1_r2 at ff) against 1 %.
@@ -233,3 +233,8 @@ These rows came from building the pair and mirror generators and the centroid ch
      - low
      - Every pattern of the generator gives each device as many fingers of each orientation.
      - ``test_pairs_flow_both_ways`` and ``test_mirrors_flow_both_ways`` in tests/test_pairs.py.
+   * - P6
+     - A single ABBA row ends in drain columns of A on both sides, and the end dummies are tied to them, so DA holds the two outer columns and one drain column more than DB. In rin_nfet_pair_id_w2_l0p5_f2 that is four drain columns of 1.28 um2 against one, and Magic gives DA 3.00 fF of wiring capacitance against 1.24 fF for DB. The DC row cannot see it. The common-centroid pairs had equal drain columns, but their wiring differed by up to 1.76 fF (9.01 fF against 7.25 fF for the eight-finger pfet pair) with both bus sets in one order.
+     - low
+     - The second row of a common-centroid pair takes its buses with A and B exchanged. Its drains now differ by 0.43 fF at most, and by nothing with four or eight fingers per device. The interdigitated pair keeps the ABBA order that the plan names, and its drain imbalance is stated in doc/primitives.md. The comparator's input pair is drawn common-centroid.
+     - ``test_drain_columns`` in tests/test_pairs.py for every pattern from two to eight fingers per device. The extraction figures of study/pair_capacitance, outside CI.

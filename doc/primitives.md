@@ -80,7 +80,7 @@ The worst case is now the twelve-finger nfet of w = 5 um and l = 0.5 um at ff, w
 A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy finger at each end of every row. Every conducting finger has the common source S on one side and its own device's drain on the other, so source and drain columns alternate along the row and a drain column is only ever shared by two fingers of one device. A row whose order would need a drain column between two devices is refused. Each finger has its own poly contact above the diffusion, because fingers of different devices alternate and no poly bar can join them. The source columns are strapped down to a met1 source bus below the row. The drain columns and the gate contacts rise on met1 to one met2 bus per net above the gate contacts, each through one via on a 0.32 um landing pad. A row is drawn with one cut rule for all its columns (design review D5), so under l = 1 um every column between two conducting gates holds a cut column beside each gate, whichever devices the gates belong to.
 
 - **Interdigitated pair.** One row of ABBA, repeated once for every two fingers per device. Each ABBA group has both centroids at its middle.
-- **Common-centroid pair.** Two rows, the first starting ABBA and the second the same row with A and B exchanged (BAAB), each row holding half the fingers of each device. Every slot then holds one finger of each device over the two rows, and each device has the same number of fingers in each row, so both centroids fall on the middle of the cell in x and in y. The second row is drawn mirrored above the first, and the two sets of met2 buses meet between the rows. A met1 joiner beyond the row ends ties each net's two buses, DA and GA on the left and DB and GB on the right. The two source buses are tied on both sides.
+- **Common-centroid pair.** Two rows, the first starting ABBA and the second the same row with A and B exchanged (BAAB), each row holding half the fingers of each device. Every slot then holds one finger of each device over the two rows, and each device has the same number of fingers in each row, so both centroids fall on the middle of the cell in x and in y. The second row is drawn mirrored above the first, and the two sets of met2 buses meet between the rows. The second row's buses are in the first row's order with A and B exchanged, so both drains have the same neighbours. A met1 joiner beyond the row ends ties each net's two buses, DA and GA on the left and DB and GB on the right. The two source buses are tied on both sides.
 - **Mirror.** One row holding the diode-connected reference (REF, its drain and every gate) and each output as ratio times the reference's fingers. The row reads the same from both ends, so every device's centroid sits at the middle of the row. Fingers pair up around drain columns, so a row is a run of two-finger units with, where needed, one finger of a single device at each end, and such a row is symmetric only when at most one device has an odd number of units. The generator tries the rows with no end fingers first, then each device at the ends. A set that has no symmetric row, such as a two-finger reference with two outputs of ratio 1, is refused with a message. A reference of four fingers draws it.
 
 | Reference fingers, ratios | Row (A reference, B, C outputs) |
@@ -99,18 +99,20 @@ A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy fing
 | S | Common source (met1) | Common source (met1) |
 | VSS or VDD | Body and ring (met1) | Body and ring (met1) |
 
+A single ABBA row ends in drain columns of A on both sides, and its dummies are tied to them, so DA carries the outer columns and one drain column more than DB. The interdigitated pair therefore matches its currents but not its drain capacitance (design review P6). The common-centroid pair ends one row in DA and the other in DB, and balances both. Where drain capacitance must match, as at the comparator's input, the common-centroid pair is the one to use.
+
 The netlist gives each device once with its total fingers, in the finger form of the devices (XMA DA GA S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 mult=4 m=4). The mirror's reference is written XMREF REF REF S VSS, and its outputs XMOUT1, XMOUT2 and so on.
 
 ### Results
 
-pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the drawn ratio times the reference current, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit a1ca928, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults.
+pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the drawn ratio times the reference current, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit d2308b7, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults.
 
 | Pair | tt (%) | ss (%) | ff (%) |
 | --- | --- | --- | --- |
 | rin_nfet_pair_id_w2_l0p5_f2 | 0.0090 | 0.0058 | 0.0128 |
 | rin_nfet_pair_id_w1_l1_f8 | 0.0003 | 0.0002 | 0.0004 |
 | rin_pfet_pair_id_w2_l0p5_f4 | 0.0023 | 0.0013 | 0.0039 |
-| rin_nfet_pair_cc_w2_l0p5_f4 | 0.0008 | 0.0005 | 0.0011 |
+| rin_nfet_pair_cc_w2_l0p5_f4 | 0.0007 | 0.0005 | 0.0010 |
 | rin_nfet_pair_cc_w1_l1_f2 | under 0.0001 | under 0.0001 | under 0.0001 |
 | rin_pfet_pair_cc_w1_l1_f8 | under 0.0001 | under 0.0001 | under 0.0001 |
 | rin_pfet_pair_cc_w2_l0p5_f6 | under 0.0001 | under 0.0001 | under 0.0001 |
@@ -135,7 +137,7 @@ Both rows hold with a wide margin, 0.013 % against 0.5 % and 0.067 % against 1 %
 
 `make check-centroid` reads the GDS of every swept pair and mirror and nothing of the generator. KLayout's netlist extraction finds each gate as poly over diffusion and ties it to its gate net and its two source and drain nets through licon, li1, mcon, met1, via and met2, with the port labels naming the nets. Fingers of one polarity with the same gate net and the same two source and drain nets form a device, and a finger whose two sides are one net is a dummy and is left out. Two or more devices of one polarity and one finger size that share a source or drain net form a matched group, and each device is named by the label of its other net (DA and DB, or REF, OUT1 and OUT2). The area-weighted centroids of the gates of every two devices of a group must lie within 5 nm of each other in x and in y. The check fails a cell with no matched group, a gate under both implants or neither, a gate that KLayout cannot extract as a transistor, and a file that cannot be read.
 
-For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commit a1ca928 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
+For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commits a1ca928 and d2308b7 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
 
 The check groups devices by their shared net, so a tail or cascode device of the pair's own finger size would join the pair's group and fail a correct pair. The library's cells hold no such device, and the channel's comparator pair must be named to the check (design review P1).
 
