@@ -30,4 +30,4 @@ We read three things from the table:
 
 - A single ABBA row always gives DA three columns more than DB, one drain column and the two outer columns, and more wiring besides. The interdigitated pair matches its currents but not its drain capacitance.
 - The common-centroid pairs have equal drain columns, but with both bus sets in one order the DB buses of the two rows lie side by side, while the DA buses each lie beside other nets. DA then carried up to 1.76 fF more.
-- With the second set exchanged, a pair of four or eight fingers per device is balanced exactly. With two or six fingers per device the two rows are not mirror images of each other under an exchange of A and B, and 0.21 fF and 0.43 fF remain.
+- With the second set exchanged, a pair of four or eight fingers per device is balanced exactly. Its rows read the same both ways (ABBA over BAAB), so a half turn of the cell with A and B exchanged gives the same cell, joiners and buses included. With two or six fingers per device a row does not read the same both ways (AB, ABBAAB), the half turn does not hold, and 0.21 fF and 0.43 fF remain.
