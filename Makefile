@@ -43,7 +43,7 @@ check-centroid: cells
 
 # TESTS AND SIGN-OFF
 unit: cells
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 test: all
 	$(MAKE) unit
