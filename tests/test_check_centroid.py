@@ -79,6 +79,20 @@ def line(*fingers, shifts=None):
             for index, tokens in enumerate(fingers)]
 
 
+def relabel(cell, names):
+    """Rename labels after drawing, so that one label can sit on two nets."""
+    for label in cell.gds.labels:
+        label.text = names.get(label.text, label.text)
+    return cell
+
+
+def lengthen(cell, island):
+    """Make the gate of one finger of a line 10 nm longer, to the right."""
+    gate = island * ISLAND + SD_WIDTH + GATE_LENGTH
+    cell.add("poly", Box(gate, -600, gate + 10, WIDTH + 130))
+    return cell
+
+
 def write(cell, tmp_path):
     path = tmp_path / f"{cell.name}.gds"
     cell.write_gds(path)
@@ -179,13 +193,103 @@ def test_tail_of_another_size_is_not_matched(tmp_path):
     assert result.problems == [] and sorted(result.groups[0].devices) == ["DA", "DB"]
 
 
-# The check knows a matched group only as devices of one finger size that
-# share a net, so a tail of the pair's own finger size joins the group and
-# the pair fails. The channel's comparator pair will need its devices named.
-@pytest.mark.xfail(strict=True, reason="listed miss: a tail of the pair's finger size is taken into the pair")
+# Without names the check cannot tell a tail of the pair's own finger size
+# from a member of the pair, so it reports the three devices on S as
+# ambiguous and asks for --match.
+@pytest.mark.xfail(strict=True, reason="listed miss: a tail of the pair's finger size cannot be told from a "
+                                       "pair member without --match, and the check says so")
 def test_tail_of_the_same_size_is_not_matched(tmp_path):
     result, = check_layout(write(draw("tail", line(*TAIL)), tmp_path))
     assert result.problems == []
+
+
+# NAMED GROUPS
+def test_tail_of_the_same_size_is_ambiguous(tmp_path):
+    path = write(draw("tail", line(*TAIL)), tmp_path)
+    assert check_file(path) == ["tail: ambiguous: 3 devices of one finger size share net S (DA, DB, T); "
+                                "name the matched devices with --match"]
+
+    result, = check_layout(path, match=[("DA", "DB")])
+    assert result.problems == []
+    group, = result.groups
+    assert group.net == "S" and sorted(group.devices) == ["DA", "DB"]
+
+
+def test_named_pair_off_centroid(tmp_path):
+    path = write(draw("named", line(*TAIL, shifts={3: (20, 0)})), tmp_path)
+    assert check_file(path, match=[("DA", "DB")]) == [
+        "named: off centroid: DA and DB on net S are 10.0 nm apart in x and 0.0 nm in y (limit 5 nm)"]
+
+
+@pytest.mark.parametrize("names, problem", [
+    (("DA", "DX"), "tail: --match names DX, which no device has"),
+    (("DA", "S"), "tail: --match names S, which 3 devices have"),
+])
+def test_match_selects_one_device_per_name(tmp_path, names, problem):
+    assert check_file(write(draw("tail", line(*TAIL)), tmp_path), match=[names]) == [problem]
+
+
+# FINGER SIZE
+def test_mirror_output_of_another_size_fails(tmp_path):
+    cell = lengthen(draw("mirror", line(*MIRROR)), 3)
+    problems = check_file(write(cell, tmp_path))
+    assert "mirror: OUT2 of the mirror on net S has fingers of another size (0.5 x 1, 0.51 x 1 um) " \
+           "than OUT1 (0.5 x 1 um)" in problems
+
+
+def test_pair_halves_of_another_size_are_not_matched(tmp_path):
+    problems = check_file(write(lengthen(draw("halves", line(*PAIR)), 1), tmp_path))
+    assert len(problems) == 1 and "no matched pair, 2 devices," in problems[0]
+
+
+# DUMMIES AND RAILS
+@pytest.mark.parametrize("implant, first, second, off", [
+    ("nsdm", "VSS", "VSS", 4),
+    ("psdm", "VDD", "VDD", 4),
+    ("nsdm", "DA", "DB", 0),
+])
+def test_end_dummies_are_left_out(tmp_path, implant, first, second, off):
+    rows = [(0, 0, f"{first} {first} DA GA S GB DB GB S GA DA {first} {first}"),
+            (20000, 3000, f"{second} {second} DB GB S GA DA GA S GB DB {second} {second}")]
+    result, = check_layout(write(draw("ends", rows, implant), tmp_path))
+    assert result.problems == []
+    assert result.dummies == 4 and result.off == off
+    assert sorted(result.groups[0].devices) == ["DA", "DB"]
+
+
+# SEVERAL GROUPS
+def test_two_mirrors_on_one_source_net(tmp_path):
+    rows = [(0, 0, "R1 R1 VSS R1 O1 R1 VSS R1 R1"), (20000, 3000, "R2 R2 VSS R2 O2 R2 VSS R2 R2")]
+    result, = check_layout(write(draw("mirrors", rows), tmp_path))
+    assert result.problems == []
+    assert sorted(sorted(group.devices) for group in result.groups) == [["O1", "R1"], ["O2", "R2"]]
+
+
+# NETS
+def test_one_label_on_two_nets_fails(tmp_path):
+    rows = [(0, 0, "DA GA S GB DB GB S GA DA"), (20000, 3000, "DA2 GA S GB DB2 GB S GB DB2")]
+    cell = relabel(draw("split", rows), {"DA2": "DA", "DB2": "DB"})
+    problems = check_file(write(cell, tmp_path))
+    assert "split: label DA sits on 2 nets that are not connected" in problems
+
+
+def test_pair_joined_on_met3_passes(tmp_path):
+    # The second row's A drains reach DA only through via2 and met3, and the
+    # DA label sits on met3 alone. The met2 tracks of DA and XA run at
+    # y = 4.6 and 7.6 um.
+    rows = [(0, 0, "DA GA S GB DB GB S GA DA"), (20000, 3000, "DB GB S GA XA GA S GB DB")]
+    cell = draw("upper", rows, unlabelled=("DA", "XA"))
+    da, xa = [next(box for box in cell.boxes["met2"] if box.y0 < y < box.y1) for y in (4600, 7600)]
+    left, right = da.x1 - 145, xa.x0 + 145
+    for x, box in ((left, da), (right, xa)):
+        y = (box.y0 + box.y1) // 2
+        cell.add("via2", Box(x - 100, y - 100, x + 100, y + 100))
+    cell.add("met3", Box(left - 165, da.y0, left + 165, xa.y1))
+    cell.port("DA", "met3", cell.add("met3", Box(left - 165, xa.y0, right + 165, xa.y1)))
+
+    result, = check_layout(write(cell, tmp_path))
+    assert result.problems == []
+    assert len(result.devices) == 2 and result.groups[0].devices["DA"].fingers == 4
 
 
 # NO MATCHED PAIR
@@ -238,3 +342,13 @@ def test_cli_exit_codes(tmp_path):
     assert run(bad).returncode == 1
     assert run(good, bad).returncode == 1
     assert run().returncode == 1
+
+
+def test_cli_match(tmp_path):
+    tail = write(draw("tail", line(*TAIL)), tmp_path)
+    assert run(tail).returncode == 1
+
+    named = run("--match", "DA,DB", tail)
+    assert named.returncode == 0
+    assert named.stdout.startswith("tail: centroids coincide (1 group, 2 devices, worst DA and DB")
+    assert run("--match", "DA", tail).returncode == 2

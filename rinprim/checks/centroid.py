@@ -1,21 +1,29 @@
+import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
+from functools import partial
 from itertools import combinations
 
 import klayout.db as db
 
 from .. import tech
 from . import gds
+from .rings import GROUND, SUPPLY
 
 LIMIT = Fraction(tech.GRID)  # nm, largest centroid offset that passes in x and in y
 
-CONDUCTORS = ("licon1", "li1", "mcon", "met1", "via", "met2")
+CONDUCTORS = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 LABELS = {
     "li1": ("li1.label",),
     "met1": ("met1.label", "met1.pin"),
     "met2": ("met2.label", "met2.pin"),
+    "met3": ("met3.label", "met3.pin"),
+    "met4": ("met4.label", "met4.pin"),
+    "met5": ("met5.label", "met5.pin"),
 }
+RAILS = {"n": GROUND, "p": SUPPLY}  # gate labels that hold a finger off
 
 
 @dataclass
@@ -31,14 +39,15 @@ class Device:
 class Group:
     polarity: str
     net: str                # the source/drain net that every device of the group has
-    devices: dict           # device name (its other net) to Device
+    devices: dict           # device name (its other net, or the name given to --match) to Device
 
 
 @dataclass
 class Result:
     name: str
     devices: list = field(default_factory=list)
-    dummies: int = 0
+    dummies: int = 0        # shorted fingers and fingers held off by a rail on the gate
+    off: int = 0            # of which held off by a rail
     groups: list = field(default_factory=list)
     worst: tuple = None     # first and second device name, |dx| and |dy| in nm
     problems: list = field(default_factory=list)
@@ -121,7 +130,7 @@ class _Extraction:
             self.l2n.extract_devices(extractor, {"SD": self.sd, "G": region})
 
         # CONNECTIVITY
-        path = [self.sd, layers["licon1"], layers["li1"], layers["mcon"], layers["met1"], layers["via"], layers["met2"]]
+        path = [self.sd] + [layers[name] for name in CONDUCTORS]
         for region in path + [self.poly] + list(self.gates.values()):
             self.l2n.connect(region)
         for lower, upper in zip(path, path[1:]):
@@ -172,17 +181,22 @@ class _Extraction:
                     polygons += list(region.each())
             yield device, polarity, nets, polygons
 
+    def labels(self, net):
+        """Label texts on a net; KLayout joins several with commas."""
+        return set(net.name.split(",")) if net.name else set()
+
+    def place(self, net):
+        """Where the diffusion (or poly) of a net starts."""
+        box = self.l2n.shapes_of_net(net, self.sd, True).bbox()
+        if box.empty():
+            box = self.l2n.shapes_of_net(net, self.poly, True).bbox()
+        return f"({gds.um(box.left, self.dbu)}, {gds.um(box.bottom, self.dbu)}) um"
+
     def name(self, net):
-        """Label of a net, or where its diffusion (or poly) starts."""
+        """Label of a net, or where it starts."""
         key = net.cluster_id
         if key not in self.names:
-            if net.name:
-                self.names[key] = net.name
-            else:
-                box = self.l2n.shapes_of_net(net, self.sd, True).bbox()
-                if box.empty():
-                    box = self.l2n.shapes_of_net(net, self.poly, True).bbox()
-                self.names[key] = f"net at ({gds.um(box.left, self.dbu)}, {gds.um(box.bottom, self.dbu)}) um"
+            self.names[key] = net.name or f"net at {self.place(net)}"
         return self.names[key]
 
 
@@ -201,29 +215,144 @@ def _worst(group):
     return worst
 
 
-def _groups(devices, extraction):
-    """Devices of one polarity and one finger size that share a source/drain net, each named by its other net."""
-    sharing = {}
-    for key, entry in devices.items():
-        for net in key[2]:
-            sharing.setdefault((key[0], net, entry["size"]), []).append(key)
+def _sizes(found, dbu):
+    return ", ".join(f"{gds.um(width, dbu)} x {gds.um(height, dbu)}" for width, height in sorted(found.size)) + " um"
 
-    groups, seen = [], set()
-    for (polarity, shared, _), keys in sharing.items():
-        if len(keys) < 2 or frozenset(keys) in seen:
-            continue
-        seen.add(frozenset(keys))
-        others = {key: next(net for net in key[2] if net != shared) for key in keys}
-        names = {key: extraction.name(devices[key]["nets"][other]) for key, other in others.items()}
-        repeated = {name for name in names.values() if list(names.values()).count(name) > 1}
-        members = {}
+
+def _unique(names, suffix):
+    """Add a suffix to every repeated name, where the suffixes tell the repeats apart."""
+    keys = {}
+    for key, name in names.items():
+        keys.setdefault(name, []).append(key)
+    renamed = dict(names)
+    for name, same in keys.items():
+        if len(same) > 1 and len({suffix(key) for key in same}) > 1:
+            for key in same:
+                renamed[key] = name + suffix(key)
+    return renamed
+
+
+def _members(keys, shared, devices, extraction):
+    """Name of every device of a group, by its other net, to its key."""
+    others = {key: devices[key].nets[next(net for net in key[2] if net != shared)] for key in keys}
+    names = {key: extraction.name(net) for key, net in others.items()}
+
+    # One label can sit on several nets, so a repeated name takes the gate,
+    # then the place of the net, then a number, and no member is lost.
+    names = _unique(names, lambda key: f" (gate {devices[key].device.gate})")
+    names = _unique(names, lambda key: f" at {extraction.place(others[key])}")
+    names = _unique(names, lambda key: f" #{keys.index(key) + 1}")
+    return {name: key for key, name in sorted(names.items(), key=lambda item: item[1])}
+
+
+def _reference(members, devices):
+    """Diode-connected device of a mirror, or else one of its most common finger size."""
+    sizes = Counter(devices[key].size for key in members.values())
+    return min(members, key=lambda name: (members[name][1] not in members[name][2],
+                                          -sizes[devices[members[name]].size], name))
+
+
+def _groups(devices, extraction, cell):
+    """Mirrors and pairs found on shared source/drain nets, and the problems met on the way."""
+    sharing, nets = {}, {}
+    for key, found in devices.items():
+        nets.update(found.nets)
+        for net in key[2]:
+            sharing.setdefault((key[0], net), []).append(key)
+
+    groups, problems, seen = [], [], set()
+    for polarity, shared in sorted(sharing, key=lambda pair: (pair[0], extraction.name(nets[pair[1]]))):
+        keys = sharing[polarity, shared]
+        net = extraction.name(nets[shared])
+        gates = {}
         for key in keys:
-            name = names[key]
-            if name in repeated:
-                name = f"{name} (gate {devices[key]['device'].gate})"
-            members[name] = devices[key]["device"]
-        groups.append(Group(polarity, extraction.name(devices[keys[0]]["nets"][shared]), members))
-    return groups
+            gates.setdefault(key[1], []).append(key)
+
+        # MIRRORS
+        for same in gates.values():
+            if len(same) < 2 or frozenset(same) in seen:
+                continue
+            seen.add(frozenset(same))
+            members = _members(same, shared, devices, extraction)
+            groups.append(Group(polarity, net, {name: devices[key].device for name, key in members.items()}))
+            reference = _reference(members, devices)
+            size = devices[members[reference]].size
+            for name, key in members.items():
+                if devices[key].size != size:
+                    problems.append(f"{cell}: {name} of the mirror on net {net} has fingers of another size "
+                                    f"({_sizes(devices[key], extraction.dbu)}) than {reference} "
+                                    f"({_sizes(devices[members[reference]], extraction.dbu)})")
+
+        # PAIRS
+        sizes = {}
+        for same in gates.values():
+            if len(same) == 1:
+                sizes.setdefault(devices[same[0]].size, []).append(same[0])
+        for same in sizes.values():
+            if len(same) < 2 or frozenset(same) in seen:
+                continue
+            seen.add(frozenset(same))
+            members = _members(same, shared, devices, extraction)
+            if len(same) == 2:
+                groups.append(Group(polarity, net, {name: devices[key].device for name, key in members.items()}))
+            else:
+                problems.append(f"{cell}: ambiguous: {len(same)} devices of one finger size share net {net} "
+                                f"({', '.join(members)}); name the matched devices with --match")
+    return groups, problems
+
+
+def _named(match, devices, extraction, cell):
+    """Groups named on the command line, and the problems met on the way."""
+    groups, problems = [], []
+    for names in match:
+        names = tuple(names)
+        if len(names) < 2:
+            problems.append(f"{cell}: --match {','.join(names)} names fewer than two devices")
+            continue
+
+        chosen = {}
+        for name in names:
+            found = [key for key, entry in devices.items()
+                     if any(name in extraction.labels(net) for net in entry.nets.values())]
+            if len(found) == 1:
+                chosen[name] = found[0]
+            elif found:
+                problems.append(f"{cell}: --match names {name}, which {len(found)} devices have")
+            else:
+                problems.append(f"{cell}: --match names {name}, which no device has")
+        if len(chosen) < len(names):
+            continue
+        if len(set(chosen.values())) < len(chosen):
+            problems.append(f"{cell}: --match {','.join(names)} names one device twice")
+            continue
+
+        shared = set.intersection(*(set(key[2]) for key in chosen.values()))
+        first = chosen[names[0]]
+        net = extraction.name(devices[first].nets[shared.pop()]) if len(shared) == 1 else ",".join(names)
+        polarity = "".join(sorted({key[0] for key in chosen.values()}))
+        groups.append(Group(polarity, net, {name: devices[key].device for name, key in chosen.items()}))
+    return groups, problems
+
+
+def _split_labels(devices, extraction, cell):
+    """Labels on two or more unconnected source/drain nets, or gate nets, of the devices of the check.
+
+    Pieces in different roles do not count, so the gate of a dummy or of a
+    reference routed on a track of its own under its drain's label passes
+    here. LVS judges that open.
+    """
+    roles = ({net for key in devices for net in key[2]}, {key[1] for key in devices})
+    pieces = {}
+    for net in extraction.circuit.each_net() if extraction.circuit else []:
+        for label in extraction.labels(net):
+            pieces.setdefault(label, []).append(net.cluster_id)
+
+    problems = []
+    for label, nets in sorted(pieces.items()):
+        count = max(len(role.intersection(nets)) for role in roles)
+        if count > 1:
+            problems.append(f"{cell}: label {label} sits on {count} nets that are not connected")
+    return problems
 
 
 # CELL CHECK
@@ -231,16 +360,35 @@ def _plural(count, word):
     return f"{count} {word}" + ("" if count == 1 else "s")
 
 
-def check_cell(layout, top, kit):
+def _dummies(result):
+    kinds = [f"{count} {word}" for count, word in ((result.dummies - result.off, "shorted"), (result.off, "off"))
+             if count]
+    return " and ".join(kinds) + " dummy finger" + ("" if result.dummies == 1 else "s")
+
+
+def check_cell(layout, top, kit, match=None):
+    """Result of one top cell; match lists tuples of names that replace the inferred groups."""
     result = Result(top.name)
     try:
-        _check(result, layout, top, kit)
+        _check(result, layout, top, kit, match)
     except RuntimeError as error:
         result.problems.append(f"{top.name}: net extraction failed ({str(error).splitlines()[0]})")
+    except tech.KitError as error:
+        result.problems.append(f"{top.name}: cannot map the layers ({error})")
     return result
 
 
-def _check(result, layout, top, kit):
+@dataclass
+class _Found:
+    polarity: str
+    gate: object            # gate net
+    nets: dict              # cluster id to source/drain net
+    polygons: list = field(default_factory=list)
+    size: frozenset = None  # gate bbox widths and heights in database units
+    device: Device = None
+
+
+def _check(result, layout, top, kit, match):
     problems = result.problems
     scale = Fraction(repr(layout.dbu)) * 1000
     extraction = _Extraction(layout, top, kit)
@@ -266,33 +414,44 @@ def _check(result, layout, top, kit):
         if source.cluster_id == drain.cluster_id:
             result.dummies += 1
             continue
+        if {label.upper() for label in extraction.labels(gate)} & RAILS[polarity]:
+            result.dummies += 1
+            result.off += 1
+            continue
         key = (polarity, gate.cluster_id, frozenset((source.cluster_id, drain.cluster_id)))
-        entry = devices.setdefault(key, {"nets": {source.cluster_id: source, drain.cluster_id: drain},
-                                         "gate": gate, "polygons": []})
-        entry["polygons"] += polygons
+        found = devices.setdefault(key, _Found(polarity, gate, {source.cluster_id: source, drain.cluster_id: drain}))
+        found.polygons += polygons
 
     if count != extraction.count and not extraction.log:
         problems.append(f"{top.name}: {count} transistors extracted from {extraction.count} gates")
 
-    for (polarity, _, _), entry in devices.items():
-        entry["size"] = frozenset((polygon.bbox().width(), polygon.bbox().height()) for polygon in entry["polygons"])
-        entry["device"] = Device(
-            polarity=polarity,
-            gate=extraction.name(entry["gate"]),
-            nets=tuple(sorted(extraction.name(net) for net in entry["nets"].values())),
-            fingers=len(entry["polygons"]),
-            centroid=centroid(entry["polygons"], scale))
-        result.devices.append(entry["device"])
+    for found in devices.values():
+        found.size = frozenset((polygon.bbox().width(), polygon.bbox().height()) for polygon in found.polygons)
+        found.device = Device(
+            polarity=found.polarity,
+            gate=extraction.name(found.gate),
+            nets=tuple(sorted(extraction.name(net) for net in found.nets.values())),
+            fingers=len(found.polygons),
+            centroid=centroid(found.polygons, scale))
+        result.devices.append(found.device)
+
+    problems += _split_labels(devices, extraction, top.name)
 
     # MATCHED GROUPS
-    result.groups = _groups(devices, extraction)
+    if match:
+        result.groups, faults = _named(match, devices, extraction, top.name)
+    else:
+        result.groups, faults = _groups(devices, extraction, top.name)
+    problems += faults
     if not result.groups:
+        if faults:
+            return
         if extraction.gate.is_empty():
             reason = "no gate (poly over diff) in the cell"
         else:
             reason = _plural(len(devices), "device")
             if result.dummies:
-                reason += f" and {_plural(result.dummies, 'shorted dummy finger')} left out"
+                reason += f" and {_dummies(result)} left out"
             reason += ", no two of one polarity and finger size share a source or drain net"
         problems.append(f"{top.name}: no matched pair, {reason}")
         return
@@ -308,13 +467,13 @@ def _check(result, layout, top, kit):
 
 
 # FILE CHECK
-def check_layout(path):
+def check_layout(path, match=None):
     """Results per top cell of one GDS; an unreadable file gives one result named after the file."""
     try:
         layout, tops, kit = gds.read(path)
     except gds.InputError as error:
         return [Result(str(path), problems=[str(error)])]
-    return [check_cell(layout, top, kit) for top in tops]
+    return [check_cell(layout, top, kit, match) for top in tops]
 
 
 def summary(result):
@@ -325,15 +484,37 @@ def summary(result):
             f"{_plural(len(matched), 'device')}, worst {first} and {second}, dx {_nm(dx)} nm, dy {_nm(dy)} nm)")
 
 
-def check_file(path):
-    return [problem for result in check_layout(path) for problem in result.problems]
+def check_file(path, match=None):
+    return [problem for result in check_layout(path, match) for problem in result.problems]
 
 
 # COMMAND LINE
+PROG = "python3 -m rinprim.checks.centroid"
+DESCRIPTION = "Check that the devices of every matched pair or mirror share one gate centroid."
+
+
+def _names(text):
+    names = tuple(text.split(","))
+    if len(names) < 2 or "" in names:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two or more names joined by commas")
+    return names
+
+
 def main(argv=None):
-    return gds.main(argv, "python3 -m rinprim.checks.centroid",
-                    "Check that the devices of every matched pair or mirror share one gate centroid.",
-                    check_layout, summary)
+    parser = argparse.ArgumentParser(prog=PROG, description=DESCRIPTION)
+    parser.add_argument("gds", nargs="*", help="GDS files to check")
+    parser.add_argument("--match", action="append", type=_names, metavar="NAME,NAME[,...]",
+                        help="devices of one matched group, each named by a label on its source or drain; "
+                             "repeat for more groups, which then replace the inferred ones in every file")
+    arguments = parser.parse_intermixed_args(argv)
+    if not arguments.gds:
+        parser.print_usage(sys.stderr)
+        print("no GDS file given", file=sys.stderr)
+        return 1
+
+    # The file list goes after "--", so that a path that starts with a dash
+    # is not read as an option a second time.
+    return gds.main(["--", *arguments.gds], PROG, DESCRIPTION, partial(check_layout, match=arguments.match), summary)
 
 
 if __name__ == "__main__":
