@@ -1,6 +1,8 @@
 from dataclasses import dataclass
+from fractions import Fraction
 
 from .cell import Box, Device, DrawError
+from .geometry import cut_row
 from .devices import (BUS_GAP, CUT, GATE_CONTACT_GAP, HALF_CUT, MODELS, column_width, draw_column,
                       draw_diffusion, draw_strap, strips, tie_dummy)
 from . import tech
@@ -14,7 +16,7 @@ HALF_VIA = VIA // 2
 VIA_PAD = VIA + 2 * max(R("via.5a"), R("m2.5"))   # met1 landing and met2 bus height
 BUS_PITCH = VIA_PAD + R("m2.2")
 BUS_START = R("met1.5") + R("m2.2")                # gate contact to the first met2 bus
-SOURCE_BUS = 290
+SOURCE_BUS = 1000
 SWAP = str.maketrans("AB", "BA")
 
 
@@ -47,7 +49,9 @@ def mirror_row(counts):
     Fingers pair up around a drain column, so a row is a run of two-finger units
     with, where needed, one finger of a single device at each end. A row reads the
     same both ways when at most one device has an odd number of units, which then
-    sits at the middle.
+    sits at the middle. Each device's units are spread evenly over the half row,
+    so that a reference of several units sees the same source drop along the
+    row as its outputs.
     """
     for ends in [None] + list(counts):
         rest = dict(counts)
@@ -62,17 +66,14 @@ def mirror_row(counts):
         if len(odd) > 1:
             continue
         half = {letter: count // 2 for letter, count in units.items()}
-        left = []
-        while any(half.values()):
-            for letter in counts:
-                if half[letter]:
-                    left.append(letter * 2)
-                    half[letter] -= 1
+        places = sorted((Fraction(2 * index + 1, 2 * number), order, letter)
+                        for order, (letter, number) in enumerate(half.items()) for index in range(number))
+        left = [letter * 2 for _, _, letter in places]
         middle = odd[0] * 2 if odd else ""
         side = "".join(left)
         return (ends or "") + side + middle + side[::-1] + (ends or "")
     sizes = ", ".join(str(count) for count in counts.values())
-    raise DrawError(f"no symmetric row holds devices of {sizes} fingers; use an even reference finger count")
+    raise DrawError(f"no symmetric row holds devices of {sizes} fingers; a reference of four fingers draws any ratios")
 
 
 # COLUMN NETS
@@ -202,6 +203,16 @@ def draw_row(frame, kind, w, l, slots, members, buses):
         else:
             pad = land(centers[index], nets[index])
             frame.add("met1", Box(strap.x0, strap.y0, strap.x1, pad.y0))
+
+    if source_bus.width < VIA_PAD:
+        source_bus = source_bus.grow((VIA_PAD - source_bus.width + 2 * tech.GRID - 1) // (2 * tech.GRID) * tech.GRID, 0)
+
+    # SOURCE STRAP
+    # A mirror of large ratio carries milliamperes along its source bus at the
+    # deck's bias, so the bus is 1 um wide on met1 and again on met2.
+    frame.add("met2", source_bus)
+    middle_y = (source_bus.y0 + source_bus.y1) // 2
+    cut_row(frame, "via", middle_y, source_bus.x0 + R("via.5a"), source_bus.x1 - R("via.5a"), VIA, R("via.2"))
 
     half = VIA_PAD // 2
     lines = {net: Box(low, bus_y[net] - half, high, bus_y[net] + half) for net, (low, high) in spans.items()}

@@ -99,8 +99,19 @@ def test_drain_columns(fingers):
     assert (da, db) == (fingers // 2 + 3, fingers // 2)
 
 
+# A reference of several units is spread along the row, not gathered at its
+# ends or middle, so that it sees the outputs' mean source drop.
+@pytest.mark.parametrize("counts", [{"A": 8, "B": 32}, {"A": 8, "B": 128}, {"A": 4, "B": 4, "C": 8}])
+def test_mirror_units_are_spread(counts):
+    row = mirror_row(counts)
+    half = len(row) // 2
+    for letter in counts:
+        places = [slot for slot in range(half) if row[slot] == letter]
+        assert abs(Fraction(sum(places), len(places)) - Fraction(half - 1, 2)) <= 1
+
+
 def test_mirror_with_no_symmetric_row_is_refused():
-    with pytest.raises(DrawError, match="no symmetric row holds devices of 2, 2, 2 fingers"):
+    with pytest.raises(DrawError, match="no symmetric row holds devices of 2, 2, 2 fingers; a reference of four"):
         mirror_row({"A": 2, "B": 2, "C": 2})
     assert mirror_row({"A": 4, "B": 4, "C": 4}) == "AABBCCCCBBAA"
 
