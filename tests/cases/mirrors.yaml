@@ -33,3 +33,14 @@
   w: 2
   l: 4
   ratios: [1, 2]
+- cell: rin_nfet_mirror_w2_l0p5_r32
+  device: nfet
+  w: 2
+  l: 0.5
+  ratios: [32]
+- cell: rin_pfet_mirror_w1_l1_ref4_r1_3
+  device: pfet
+  w: 1
+  l: 1
+  reference: 4
+  ratios: [1, 3]

@@ -77,11 +77,11 @@ The worst case is now the twelve-finger nfet of w = 5 um and l = 0.5 um at ff, w
 
 ## Matched pairs and mirrors
 
-A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy finger at each end of every row. Every conducting finger has the common source S on one side and its own device's drain on the other, so source and drain columns alternate along the row and a drain column is only ever shared by two fingers of one device. A row whose order would need a drain column between two devices is refused. Each finger has its own poly contact above the diffusion, because fingers of different devices alternate and no poly bar can join them. The source columns are strapped down to a met1 source bus below the row. The drain columns and the gate contacts rise on met1 to one met2 bus per net above the gate contacts, each through one via on a 0.32 um landing pad. A row is drawn with one cut rule for all its columns (design review D5), so under l = 1 um every column between two conducting gates holds a cut column beside each gate, whichever devices the gates belong to.
+A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy finger at each end of every row. Every conducting finger has the common source S on one side and its own device's drain on the other, so source and drain columns alternate along the row and a drain column is only ever shared by two fingers of one device. A row whose order would need a drain column between two devices is refused. Each finger has its own poly contact above the diffusion, because fingers of different devices alternate and no poly bar can join them. The source columns are strapped down to a source bus below the row, 1 um wide on met1 and again on met2 with vias along it, because a mirror of large ratio carries milliamperes along it at the deck's bias. The drain columns and the gate contacts rise on met1 to one met2 bus per net above the gate contacts, each through one via on a 0.32 um landing pad. A row is drawn with one cut rule for all its columns (design review D5), so under l = 1 um every column between two conducting gates holds a cut column beside each gate, whichever devices the gates belong to.
 
 - **Interdigitated pair.** One row of ABBA, repeated once for every two fingers per device. Each ABBA group has both centroids at its middle.
 - **Common-centroid pair.** Two rows, the first starting ABBA and the second the same row with A and B exchanged (BAAB), each row holding half the fingers of each device. Every slot then holds one finger of each device over the two rows, and each device has the same number of fingers in each row, so both centroids fall on the middle of the cell in x and in y. The second row is drawn mirrored above the first, and the two sets of met2 buses meet between the rows. The second row's buses are in the first row's order with A and B exchanged, so both drains have the same neighbours. A met1 joiner beyond the row ends ties each net's two buses, DA and GA on the left and DB and GB on the right. The two source buses are tied on both sides.
-- **Mirror.** One row holding the diode-connected reference (REF, its drain and every gate) and each output as ratio times the reference's fingers. The row reads the same from both ends, so every device's centroid sits at the middle of the row. Fingers pair up around drain columns, so a row is a run of two-finger units with, where needed, one finger of a single device at each end, and such a row is symmetric only when at most one device has an odd number of units. The generator tries the rows with no end fingers first, then each device at the ends. A set that has no symmetric row, such as a two-finger reference with two outputs of ratio 1, is refused with a message. A reference of four fingers draws it.
+- **Mirror.** One row holding the diode-connected reference (REF, its drain and every gate) and each output as ratio times the reference's fingers. The row reads the same from both ends, so every device's centroid sits at the middle of the row. Within each half, every device's units are spread evenly, so a reference of several units sees the same mean source drop as its outputs. Fingers pair up around drain columns, so a row is a run of two-finger units with, where needed, one finger of a single device at each end, and such a row is symmetric only when at most one device has an odd number of units. The generator tries the rows with no end fingers first, then each device at the ends. A set that has no symmetric row, such as a two-finger reference with two outputs of ratio 1, is refused with a message. A reference of four fingers draws any set of ratios.
 
 | Reference fingers, ratios | Row (A reference, B, C outputs) |
 | --- | --- |
@@ -89,6 +89,8 @@ A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy fing
 | 2, 2 | BBAABB |
 | 2, 4 | BBBBAABBBB |
 | 2, 1 and 2 | ACCBBCCA |
+| 4, 1 and 3 | CCAABBCCCCCCCCBBAACC |
+| 8, 4 | BBBBAABBBBBBBBAABBBBBBBBAABBBBBBBBAABBBB |
 
 | Port | Pair | Mirror |
 | --- | --- | --- |
@@ -135,11 +137,18 @@ Both rows hold with a wide margin, 0.013 % against 0.5 % and 0.067 % against 1 %
 
 ## Centroid check
 
-`make check-centroid` reads the GDS of every swept pair and mirror and nothing of the generator. KLayout's netlist extraction finds each gate as poly over diffusion and ties it to its gate net and its two source and drain nets through licon, li1, mcon, met1, via and met2, with the port labels naming the nets. Fingers of one polarity with the same gate net and the same two source and drain nets form a device, and a finger whose two sides are one net is a dummy and is left out. Two or more devices of one polarity and one finger size that share a source or drain net form a matched group, and each device is named by the label of its other net (DA and DB, or REF, OUT1 and OUT2). The area-weighted centroids of the gates of every two devices of a group must lie within 5 nm of each other in x and in y. The check fails a cell with no matched group, a gate under both implants or neither, a gate that KLayout cannot extract as a transistor, and a file that cannot be read.
+`make check-centroid` reads the GDS of every swept pair and mirror and nothing of the generator. KLayout's netlist extraction finds each gate as poly over diffusion and ties it to its gate net and its two source and drain nets through licon, li1, mcon and the metals up to met5, with the labels naming the nets. Fingers of one polarity with the same gate net and the same two source and drain nets form a device. Two kinds of finger are dummies and are left out: a finger whose two sides are one net, and an off finger whose gate carries a ground label (nfet) or a supply label (pfet), with the name lists of the ring check.
+
+Matched groups are found in two ways.
+
+- **Mirror.** Two or more devices of one polarity with one gate net that share a source or drain net. Every device of a mirror must have the same finger size as the diode-connected reference, or the check fails it.
+- **Pair.** Two devices of one polarity and one finger size, each with a gate of its own, that share a source or drain net. A device of another finger size on that net, such as a tail of another size, is left out. Three or more devices of one finger size on the net are ambiguous, and the check fails the cell and asks for the matched devices to be named.
+
+`--match DA,DB` names a group by the labels of its devices' drains instead, and then replaces the inferred groups. Each name must pick exactly one device. Each device is named by the label of its other net (DA and DB, or REF, OUT1 and OUT2), and a label that sits on two unconnected source and drain nets, or on two unconnected gate nets, of the judged devices fails the cell. The area-weighted centroids of the gates of every two devices of a group must lie within 5 nm of each other in x and in y. The check also fails a cell with no matched group, a gate under both implants or neither, a gate that KLayout cannot extract as a transistor, and a file that cannot be read.
 
 For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commits a1ca928 and d2308b7 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
 
-The check groups devices by their shared net, so a tail or cascode device of the pair's own finger size would join the pair's group and fail a correct pair. The library's cells hold no such device, and the channel's comparator pair must be named to the check (design review P1).
+Two limits remain. A tail of the pair's own finger size makes the group ambiguous, so the channel's comparator pair must be named with `--match` (design review P1). Two devices of one size in series, with different gates, share their middle net and are taken for a pair, which a named group avoids as well.
 
 ## Ring check
 
