@@ -197,7 +197,7 @@ Rows D1 to D3 and D8 came from building device cells outside the sweep and judgi
 Pairs and mirrors
 -----------------
 
-These rows came from building the pair and mirror generators and the centroid check, from tries of the check on drawn cells with single gates moved, and from reading the check's grouping rule against the channel's comparator. The figures of P3 are those of ``.ci/run`` on a clean clone at commit d2308b7, held to two cores, and those of P6 come from study/pair_capacitance.
+Rows P1 to P6 came from building the pair and mirror generators and the centroid check, from tries of the check on drawn cells with single gates moved, and from reading the check's grouping rule against the channel's comparator. Rows P7 to P13 came from a review of the landed step at commit cc3845f against the specification and the plan, in which every case was reproduced on drawn or synthetic cells and two sign-off runs judged 22 cells outside the sweep. Their failing figures are from that review's runs, and the figures after the fix from the scan in study/mirror_ratio at commit 5bb20f6. The figures of P3 are those of ``.ci/run`` on a clean clone at commit fb0e212, held to two cores, and those of P6 come from study/pair_capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -211,15 +211,15 @@ These rows came from building the pair and mirror generators and the centroid ch
    * - P1
      - The centroid check knows a matched group only as two or more devices of one polarity and one finger size that share a source or drain net. A tail or cascode device of the pair's own finger size joins the pair's group, and a correct pair then fails as off centroid.
      - medium
-     - A device of another finger size is kept out of the group. The library's cells hold no third device, so the case is left open there. The channel's comparator pair must be named to the check.
-     - ``test_tail_of_another_size_is_not_matched`` in tests/test_check_centroid.py. The same case with a tail of the pair's size, ``test_tail_of_the_same_size_is_not_matched``, is a listed miss (expected to fail). channel:faults:pair_off_centroid.
+     - A device of another finger size is kept out of a pair. Three devices of one size on a net are reported as ambiguous, so the check fails loudly instead of judging the wrong group, and ``--match DA,DB`` names the pair. The channel's run of the check must name its comparator pair.
+     - ``test_tail_of_another_size_is_not_matched`` and ``test_tail_of_the_same_size_is_ambiguous`` in tests/test_check_centroid.py. The unnamed case with a tail of the pair's size, ``test_tail_of_the_same_size_is_not_matched``, is a listed miss (expected to fail). channel:faults:pair_off_centroid.
    * - P2
      - The 5 nm limit holds each device's centroid, so one finger moved by less than the limit times the fingers of its device passes. In the four-finger common-centroid nfet pair, one gate moved by 20 nm moves its device's centroid by exactly 5 nm and passes.
      - low
-     - None. The limit is the specification's and is kept. The planted fault moves a whole finger pitch, which shifts the common-centroid pairs of the sweep by 161.2 nm to 645 nm in the fault run of ``signoff run signoff/primitives.toml`` at commits a1ca928 and d2308b7.
+     - None. The limit is the specification's and is kept. The planted fault moves a whole finger pitch, which shifts the common-centroid pairs of the sweep by 161.2 nm to 645 nm in the fault run of ``signoff run signoff/primitives.toml`` at commits a1ca928, d2308b7 and fb0e212.
      - ``test_limit_is_one_grid_step`` in tests/test_check_centroid.py (a gate moved by 10 nm passes with 5 nm, by 20 nm fails with 10 nm). The pair_off_centroid fault of ``signoff run signoff/primitives.toml``.
    * - P3
-     - The pairs and mirrors decks compare the extracted halves at DC, so they see only the systematic error of the drawing, mostly the resistance of the source paths. Random mismatch is in neither row. The worst figures are 0.013 % (rin_nfet_pair_id_w2_l0p5_f2 at ff) against 0.5 % and 0.067 % (rin_pfet_mirror_w2_l1_r2 at ff) against 1 %.
+     - The pairs and mirrors decks compare the extracted halves at DC, so they see only the systematic error of the drawing, mostly the resistance of the source paths. Random mismatch is in neither row. The worst figures are 0.013 % (rin_nfet_pair_id_w2_l0p5_f2 at ff) against 0.5 % and 0.65 % (rin_nfet_mirror_w2_l0p5_r32 at ff, the sweep's largest mirror, P12) against 1 %.
      - low
      - None in the library. The channel's offset deck runs mismatch samples on the threshold (unbuilt:bench:offset).
      - pair_balance and mirror_ratio in ``signoff run signoff/primitives.toml``. tests/test_decks.py, where a half of three fingers against four reads 28.57 % and an output of seven fingers where the ratio asks for eight reads 12.5 %.
@@ -238,3 +238,38 @@ These rows came from building the pair and mirror generators and the centroid ch
      - low
      - The second row of a common-centroid pair takes its buses with A and B exchanged. Its drains now differ by 0.43 fF at most, and by nothing with four or eight fingers per device. The interdigitated pair keeps the ABBA order that the plan names, and its drain imbalance is stated in doc/primitives.md. The comparator's input pair is drawn common-centroid.
      - ``test_drain_columns`` in tests/test_pairs.py for every pattern from two to eight fingers per device. The extraction figures of study/pair_capacitance, outside CI.
+   * - P7
+     - Group members were keyed by their label, so a pair whose drains were each two unconnected pieces under one label (a second row left open) passed, with only the first row's halves compared.
+     - medium
+     - Members are keyed by net. A label on two unconnected source and drain nets, or on two unconnected gate nets, of the judged devices fails the cell.
+     - ``test_one_label_on_two_nets_fails`` in tests/test_check_centroid.py.
+   * - P8
+     - Groups were formed by finger size, so a mirror output with one finger 10 nm longer was left out of its mirror without a word, and the mirror passed.
+     - medium
+     - Devices with one gate net that share a source or drain net form a mirror whatever their size, and an output of another finger size than the reference fails. Two devices of different sizes never form a pair, so such a pair fails with no matched pair.
+     - ``test_mirror_output_of_another_size_fails`` and ``test_pair_halves_of_another_size_are_not_matched`` in tests/test_check_centroid.py.
+   * - P9
+     - End dummies with their gate and outer side on VSS, a usual way to tie them, became devices that share VSS and the drains, and a correct common-centroid pair failed three times.
+     - medium
+     - A finger whose gate carries a ground label (nfet) or a supply label (pfet) is an off dummy and left out.
+     - ``test_end_dummies_are_left_out`` in tests/test_check_centroid.py, for VSS, VDD and dummies on their own drains.
+   * - P10
+     - Two separate mirrors with their sources on one VSS formed one group and failed at 20 um, and the check had no way to name a group.
+     - medium
+     - Mirrors are grouped by their gate net, so each mirror is judged alone. ``--match`` names a group by its devices' labels and replaces the inferred groups.
+     - ``test_two_mirrors_on_one_source_net``, ``test_named_pair_off_centroid``, ``test_match_selects_one_device_per_name`` and ``test_cli_match`` in tests/test_check_centroid.py.
+   * - P11
+     - Connectivity stopped at met2, so a pair whose second row reaches its drain through via2 and met3, as routed cells will, was split into two devices.
+     - medium
+     - Connectivity and labels run up to met5.
+     - ``test_pair_joined_on_met3_passes`` in tests/test_check_centroid.py.
+   * - P12
+     - The generator accepted mirrors that miss mirror_ratio. nfet mirrors at l = 0.5 um missed with 2.61 % (w = 2 um, ratio 32), 1.66 % (w = 5 um, ratio 16) and 3.27 % (w = 10 um, ratio 16) at ff, because the outer outputs reached the S label through more of the 0.29 um source bus than the reference at the middle (45.5 ohm against 33.3 ohm in the ratio-32 cell, from a resistive solve of its extracted netlist). A reference of eight fingers with ratio 16 at w = 10 um gave 29.87 %, because its units were placed at the row ends.
+     - medium
+     - The source bus is 1 um wide on met1 and on met2, and each device's units are spread evenly over each half row. The same cells now give 0.65 %, 0.44 %, 0.89 % and 1.09 %. Six nfet mirrors of the scan with 330 um or more of finger width in one row still miss, up to 3.95 %, and stay listed there. They carry over 6 mA at the deck's bias.
+     - rin_nfet_mirror_w2_l0p5_r32 in the sweep, with mirror_ratio in ``signoff run signoff/primitives.toml``. ``test_mirror_units_are_spread`` in tests/test_pairs.py. The scan of 132 mirrors in study/mirror_ratio, outside CI, with its six listed misses.
+   * - P13
+     - A mirror with no symmetric row was refused with the advice to use an even reference, although the reference of two fingers already was one.
+     - low
+     - The message says that a reference of four fingers draws any set of ratios, which holds because every count is then a multiple of four.
+     - ``test_mirror_with_no_symmetric_row_is_refused`` in tests/test_pairs.py, and rin_pfet_mirror_w1_l1_ref4_r1_3 in the sweep.

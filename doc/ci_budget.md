@@ -6,18 +6,18 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 
 | Part | ngspice | DRC | LVS | Wall time |
 | --- | --- | --- | --- | --- |
-| `make deps` (packages already present) | 0 | 0 | 0 | 2.2 s |
-| `make cells` (20 devices, 8 pairs and 7 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.8 s |
-| `make unit` (pytest, with the three family decks on every schematic through `signoff sim`) | 3 | 0 | 0 | 14.1 s |
-| `make check-sweep` | 0 | 0 | 0 | 0.4 s |
-| `make check-rings` | 0 | 0 | 0 | 1.5 s |
-| `make check-centroid` | 0 | 0 | 0 | 1.2 s |
-| `signoff run signoff/primitives.toml` | 9 | 70 | 35 | 42.4 s |
-| Whole `.ci/run` | 12 | 70 | 35 | 70.1 s |
+| `make deps` (packages already present) | 0 | 0 | 0 | 2.3 s |
+| `make cells` (20 devices, 8 pairs and 9 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 2.6 s |
+| `make unit` (pytest, with the three family decks on every schematic through `signoff sim`) | 3 | 0 | 0 | 15.3 s |
+| `make check-sweep` | 0 | 0 | 0 | 0.3 s |
+| `make check-rings` | 0 | 0 | 0 | 1.3 s |
+| `make check-centroid` | 0 | 0 | 0 | 0.9 s |
+| `signoff run signoff/primitives.toml` | 9 | 74 | 37 | 42.8 s |
+| Whole `.ci/run` | 12 | 74 | 37 | 66.9 s |
 
-The signoff run holds DRC in Magic and in KLayout for each of the 35 cells, one LVS and one RC extraction per cell, the devices, pairs and mirrors decks at tt, ss and ff (one ngspice process each), and two planted faults. The faults guard_ring_gap and pair_off_centroid each rebuild the cells and run their check once on a clean copy and once on a faulty one.
+The signoff run holds DRC in Magic and in KLayout for each of the 37 cells, one LVS and one RC extraction per cell, the devices, pairs and mirrors decks at tt, ss and ff (one ngspice process each), and two planted faults. The faults guard_ring_gap and pair_off_centroid each rebuild the cells and run their check once on a clean copy and once on a faulty one.
 
-The parts were timed one by one at commit a1ca928, and the whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on the same commit, in a clean clone that sits beside the locked specification, so the lock check ran too. The previous figures, at commit d7cd652 with 20 cells and one deck, were 29.8 s for the signoff run and 44.4 s for the whole run. The pairs and mirrors added 15 cells, two decks and one fault, and 25.7 s to the whole run.
+The parts were timed one by one at commit fb0e212, and the whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on the same commit, in a clean clone that sits beside the locked specification, so the lock check ran too. The previous figures, at commit d7cd652 with 20 cells and one deck, were 29.8 s for the signoff run and 44.4 s for the whole run. The pairs and mirrors added 17 cells, two decks and one fault, and 22.5 s to the whole run. At commit a1ca928, with 15 of those cells, the whole run took 70.1 s.
 
 ## Cell build
 

@@ -107,7 +107,7 @@ The netlist gives each device once with its total fingers, in the finger form of
 
 ### Results
 
-pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the drawn ratio times the reference current, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit d2308b7, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults.
+pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the drawn ratio times the reference current, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit fb0e212, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults.
 
 | Pair | tt (%) | ss (%) | ff (%) |
 | --- | --- | --- | --- |
@@ -123,17 +123,20 @@ pairs.imbalance_pct is the absolute difference of the two halves' drain currents
 | Mirror output | tt (%) | ss (%) | ff (%) |
 | --- | --- | --- | --- |
 | rin_nfet_mirror_w2_l1_r1, OUT1 | 0.0005 | 0.0005 | 0.0002 |
-| rin_pfet_mirror_w2_l1_r2, OUT1 | 0.0363 | 0.0172 | 0.0670 |
-| rin_nfet_mirror_w1_l2_r4, OUT1 | 0.0165 | 0.0132 | 0.0201 |
-| rin_pfet_mirror_w1_l2_r1_2, OUT1 | 0.0016 | 0.0044 | 0.0001 |
-| rin_pfet_mirror_w1_l2_r1_2, OUT2 | 0.0021 | 0.0047 | 0.0008 |
-| rin_nfet_mirror_w2_l0p5_r1_2, OUT1 | 0.0311 | 0.0231 | 0.0374 |
-| rin_nfet_mirror_w2_l0p5_r1_2, OUT2 | 0.0097 | 0.0080 | 0.0101 |
-| rin_pfet_mirror_w2_l0p5_r4, OUT1 | 0.0339 | 0.0183 | 0.0530 |
-| rin_pfet_mirror_w2_l4_r1_2, OUT1 | 0.0045 | 0.0109 | 0.0011 |
-| rin_pfet_mirror_w2_l4_r1_2, OUT2 | 0.0050 | 0.0112 | 0.0019 |
+| rin_pfet_mirror_w2_l1_r2, OUT1 | 0.0365 | 0.0173 | 0.0674 |
+| rin_nfet_mirror_w1_l2_r4, OUT1 | 0.0218 | 0.0174 | 0.0265 |
+| rin_pfet_mirror_w1_l2_r1_2, OUT1 | 0.0021 | 0.0047 | 0.0008 |
+| rin_pfet_mirror_w1_l2_r1_2, OUT2 | 0.0024 | 0.0049 | 0.0012 |
+| rin_nfet_mirror_w2_l0p5_r1_2, OUT1 | 0.0152 | 0.0117 | 0.0172 |
+| rin_nfet_mirror_w2_l0p5_r1_2, OUT2 | 0.0018 | 0.0023 | under 0.0001 |
+| rin_pfet_mirror_w2_l0p5_r4, OUT1 | 0.0374 | 0.0201 | 0.0585 |
+| rin_pfet_mirror_w2_l4_r1_2, OUT1 | 0.0050 | 0.0112 | 0.0020 |
+| rin_pfet_mirror_w2_l4_r1_2, OUT2 | 0.0053 | 0.0113 | 0.0024 |
+| rin_nfet_mirror_w2_l0p5_r32, OUT1 | 0.5045 | 0.3544 | 0.6529 |
+| rin_pfet_mirror_w1_l1_ref4_r1_3, OUT1 | 0.0009 | 0.0005 | 0.0015 |
+| rin_pfet_mirror_w1_l1_ref4_r1_3, OUT2 | 0.0192 | 0.0103 | 0.0313 |
 
-Both rows hold with a wide margin, 0.013 % against 0.5 % and 0.067 % against 1 % at worst. Magic's extraction is deterministic, so these figures hold only the drawing's systematic error, which comes from its parasitic resistances between the labels and the fingers. Random mismatch is not part of either row (design review P3). The decks themselves are tested on the schematics in tests/test_decks.py, where a half of three fingers against four reads 28.57 % and an output of seven fingers where the ratio asks for eight reads 12.5 %, the values worked out from the finger counts.
+Both rows hold, 0.013 % against 0.5 % and 0.65 % against 1 % at worst. The worst mirror is the largest of the sweep, ratio 32 with 2 um nfet fingers at l = 0.5 um (132 um of finger width, about 2.5 mA at ff), and the scan in study/mirror_ratio shows where larger mirrors stop holding the row. The other mirrors stay under 0.07 %. Magic's extraction is deterministic, so these figures hold only the drawing's systematic error, which comes from its parasitic resistances between the labels and the fingers. Random mismatch is not part of either row (design review P3). The decks themselves are tested on the schematics in tests/test_decks.py, where a half of three fingers against four reads 28.57 % and an output of seven fingers where the ratio asks for eight reads 12.5 %, the values worked out from the finger counts.
 
 ## Centroid check
 
@@ -146,7 +149,7 @@ Matched groups are found in two ways.
 
 `--match DA,DB` names a group by the labels of its devices' drains instead, and then replaces the inferred groups. Each name must pick exactly one device. Each device is named by the label of its other net (DA and DB, or REF, OUT1 and OUT2), and a label that sits on two unconnected source and drain nets, or on two unconnected gate nets, of the judged devices fails the cell. The area-weighted centroids of the gates of every two devices of a group must lie within 5 nm of each other in x and in y. The check also fails a cell with no matched group, a gate under both implants or neither, a gate that KLayout cannot extract as a transistor, and a file that cannot be read.
 
-For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commits a1ca928 and d2308b7 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
+For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commits a1ca928, d2308b7 and fb0e212 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
 
 Two limits remain. A tail of the pair's own finger size makes the group ambiguous, so the channel's comparator pair must be named with `--match` (design review P1). Two devices of one size in series, with different gates, share their middle net and are taken for a pair, which a named group avoids as well.
 
