@@ -1,4 +1,7 @@
 import random
+import subprocess
+import sys
+from pathlib import Path
 
 import gdstk
 
@@ -23,3 +26,21 @@ def bare(path):
 
 def folder(path):
     path.mkdir()
+
+
+ROOT = Path(__file__).resolve().parents[1]
+UNREADABLE = [(None, "no such file"), (folder, "not a regular file"), (garbled, "not a GDS stream"),
+              (empty, "no top cell")]
+
+
+def problems_of(make, tmp_path, check_file):
+    """Problems that a check finds in a file made by make, or in no file at all."""
+    path = tmp_path / "bad.gds"
+    if make:
+        make(path)
+    return check_file(path)
+
+
+def run(module, *arguments):
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)], cwd=ROOT, capture_output=True,
+                          text=True)

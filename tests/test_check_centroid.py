@@ -1,18 +1,15 @@
-import subprocess
-import sys
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from gdsfiles import bare, empty, folder, garbled
+from gdsfiles import UNREADABLE, bare, garbled, problems_of
+from gdsfiles import run as run_module
 from rinprim import tech
 from rinprim.build import draw as draw_cell
 from rinprim.cell import Box, Cell
 from rinprim.checks.centroid import centroid, check_file, check_layout
 
-ROOT = Path(__file__).resolve().parents[1]
 
 SD_WIDTH = 460
 GATE_LENGTH = 500
@@ -310,25 +307,15 @@ def test_gate_that_does_not_extract_fails(tmp_path):
 
 
 # UNREADABLE INPUT
-@pytest.mark.parametrize("make, message", [
-    (None, "no such file"),
-    (folder, "not a regular file"),
-    (garbled, "not a GDS stream"),
-    (empty, "no top cell"),
-    (bare, "no matched pair, no gate"),
-])
+@pytest.mark.parametrize("make, message", UNREADABLE + [(bare, "no matched pair, no gate")])
 def test_bad_input_fails(tmp_path, make, message):
-    path = tmp_path / "bad.gds"
-    if make:
-        make(path)
-    problems = check_file(path)
+    problems = problems_of(make, tmp_path, check_file)
     assert len(problems) == 1 and message in problems[0]
 
 
 # COMMAND LINE
-def run(*paths):
-    return subprocess.run([sys.executable, "-m", "rinprim.checks.centroid", *map(str, paths)],
-                          cwd=ROOT, capture_output=True, text=True)
+def run(*arguments):
+    return run_module("rinprim.checks.centroid", *arguments)
 
 
 def test_cli_exit_codes(tmp_path):

@@ -1,18 +1,15 @@
-import subprocess
-import sys
-from pathlib import Path
 
 import gdstk
 import pytest
 
-from gdsfiles import bare, empty, folder, garbled
+from gdsfiles import UNREADABLE, bare, garbled, problems_of
+from gdsfiles import run as run_module
 from rinprim import tech
 from rinprim.cell import Cell
 from rinprim.checks.rings import check_file
 from rinprim.devices import draw_mos
 from rinprim.rings import TAP_WIDTH, draw_ring
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def layer(name):
@@ -92,25 +89,15 @@ def test_open_ring_beside_closed_ring(tmp_path, first):
 
 
 # UNREADABLE INPUT
-@pytest.mark.parametrize("make, message", [
-    (None, "no such file"),
-    (folder, "not a regular file"),
-    (garbled, "not a GDS stream"),
-    (empty, "no top cell"),
-    (bare, "no guarded diffusion"),
-])
+@pytest.mark.parametrize("make, message", UNREADABLE + [(bare, "no guarded diffusion")])
 def test_bad_input_fails(tmp_path, make, message):
-    path = tmp_path / "bad.gds"
-    if make:
-        make(path)
-    problems = check_file(path)
+    problems = problems_of(make, tmp_path, check_file)
     assert len(problems) == 1 and message in problems[0]
 
 
 # COMMAND LINE
-def run(*paths):
-    return subprocess.run([sys.executable, "-m", "rinprim.checks.rings", *map(str, paths)],
-                          cwd=ROOT, capture_output=True, text=True)
+def run(*arguments):
+    return run_module("rinprim.checks.rings", *arguments)
 
 
 def test_cli_exit_codes(tmp_path):
