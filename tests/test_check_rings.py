@@ -1,4 +1,3 @@
-
 import gdstk
 import pytest
 
@@ -9,7 +8,6 @@ from rinprim.cell import Cell
 from rinprim.checks.rings import check_file
 from rinprim.devices import draw_mos
 from rinprim.rings import TAP_WIDTH, draw_ring
-
 
 
 def layer(name):
