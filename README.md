@@ -81,4 +81,4 @@ After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.to
 | Target | Check |
 | --- | --- |
 | `make check-rings` | Every diffusion of every swept cell lies inside a closed tap ring, each ring has one hole, and each ring is tied through its contacts to met1 that carries a supply label of its polarity |
-| `make check-centroid` | The devices of every swept pair and mirror, found from the GDS alone, have area-weighted gate centroids within 5 nm of each other in x and in y |
+| `make check-centroid` | The devices of every swept pair and mirror, found from the GDS alone, have area-weighted gate centroids within 5 nm of each other in x and in y. Pairs and mirrors are found from their shared nets, or named with `python3 -m rinprim.checks.centroid --match DA,DB CELL.gds` |
