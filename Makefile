@@ -4,9 +4,9 @@ export PDK_ROOT ?= /opt/pdk
 CASES := $(sort $(wildcard tests/cases/*.yaml))
 MATCHED := tests/cases/pairs.yaml tests/cases/mirrors.yaml
 SOURCES := $(wildcard rinprim/*.py)
-PACKAGES := gdstk==1.0.2 PyYAML klayout numpy pytest
+PACKAGES := gdstk==1.0.2 PyYAML klayout numpy scipy lcapy pytest
 
-.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid unit test clean
+.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid device-data check-device-data check-sizing unit test clean
 
 all: deps cells
 
@@ -41,6 +41,16 @@ check-rings: cells
 check-centroid: cells
 	$(PYTHON) -m rinprim.checks.centroid $$($(PYTHON) -m rinprim list --gds build $(MATCHED))
 
+# CHANNEL SIZING
+device-data: build/.deps
+	$(PYTHON) -m rinprim.characterise
+
+check-device-data: build/.deps
+	$(PYTHON) -m rinprim.characterise --check
+
+check-sizing: build/.deps
+	$(PYTHON) -m rinprim.sizing --check-doc doc/sizing.md
+
 # TESTS AND SIGN-OFF
 unit: cells
 	$(PYTHON) -m pytest -q -rx tests
@@ -50,6 +60,8 @@ test: all
 	$(MAKE) check-sweep
 	$(MAKE) check-rings
 	$(MAKE) check-centroid
+	$(MAKE) check-device-data
+	$(MAKE) check-sizing
 	signoff run signoff/primitives.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

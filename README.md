@@ -21,7 +21,7 @@ make test   # make, the unit tests, the own layout checks, signoff run, and the 
 | SKY130 kit (sky130A) under `$PDK_ROOT` | Layer map, rules, Magic technology and device models. `PDK_ROOT` defaults to /opt/pdk. |
 | Magic | LEF of every cell (`lef write -hide`), one process for the whole build |
 | ngspice, netgen | Run by `signoff` |
-| Python 3.9 or later with the klayout module | Drawing (gdstk, PyYAML) and the own layout checks (klayout.db) |
+| Python 3.11 or later with the klayout module | Drawing (gdstk, PyYAML), the own layout checks (klayout.db), and the channel sizing (NumPy, SciPy, lcapy) |
 
 .ci/run installs `make` and `patch` where they are missing and then runs `make test`.
 
@@ -29,8 +29,9 @@ make test   # make, the unit tests, the own layout checks, signoff run, and the 
 
 | Path | Contents |
 | --- | --- |
-| rinprim/ | The library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build |
+| rinprim/ | The library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build, and the channel's device characterisation (characterise), sizing (sizing, chain) and lcapy model (model) |
 | rinprim/checks/ | Own layout checks that read only the GDS |
+| channel/ | The channel's design values (design.yaml) and the device table measured from the kit (device_data/, generated) |
 | tests/cases/ | The sweep, one YAML file per primitive family |
 | tests/faults/ | Planted faults, each a patch that a sign-off run applies to a copy |
 | benches/ | The family decks that signoff runs on the extracted cells |
@@ -82,3 +83,19 @@ After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.to
 | --- | --- |
 | `make check-rings` | Every diffusion of every swept cell lies inside a closed tap ring, each ring has one hole, and each ring is tied through its contacts to met1 that carries a supply label of its polarity |
 | `make check-centroid` | The devices of every swept pair and mirror, found from the GDS alone, have area-weighted gate centroids within 5 nm of each other in x and in y. Pairs and mirrors are found from their shared nets, or named with `python3 -m rinprim.checks.centroid --match DA,DB CELL.gds` |
+
+## Channel sizing
+
+channel/design.yaml holds the channel's starting design: device sizes and currents, the MIM plates, the CR constant, the MRfs bias, the branch currents and the nominal threshold in electrons. Two commands turn it into the figures that the schematic starts from:
+
+```sh
+python3 -m rinprim.characterise    # device table at tt, ss, ff and -20, 27, 85 C into channel/device_data (make device-data)
+python3 -m rinprim.sizing          # every row of signoff/channel.limits.toml estimated at its worst corner point
+```
+
+The characterisation runs one ngspice deck per process corner in build/characterise and rewrites the committed tables. The sizing script prints one table of rows, estimates, worst points, limits and margins, then the figures at each point. `python3 -m rinprim.sizing --doc doc/sizing.md` rewrites the generated block of the sizing note, and doc/sizing.md explains the design and the method. `make test` runs both checks below, so a changed design.yaml must come with a new table and note.
+
+| Target | Check |
+| --- | --- |
+| `make check-device-data` | A fresh characterisation equals the committed tables within 1e-6 |
+| `make check-sizing` | The generated block of doc/sizing.md matches the script's output for the committed design, numbers within 0.2 % or one unit of their last digit |
