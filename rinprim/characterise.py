@@ -610,8 +610,10 @@ def main(argv=None):
                 difference = compare(load(fresh), committed, folder)
             if difference:
                 raise CharacteriseError(difference)
+            print(f"{folder}: the device table matches a fresh characterisation")
         else:
             write(tables, folder)
+            print(f"{folder}: {len(tables['transistors'])} transistor points written")
     except CharacteriseError as error:
         print(f"rinprim.characterise: {error}", file=sys.stderr)
         return 1
