@@ -42,21 +42,24 @@ def greatest(matrix, start, output, span, points=GRID):
     best = int(np.argmax(values))
     if values[best] <= 0 or best == points - 1:
         raise ArithmeticError("the response has no positive peak inside the window")
-    low, high = times[max(best - 1, 0)], times[best + 1]
+    time = golden(response, times[max(best - 1, 0)], times[best + 1], REFINE)
+    return response(time), float(time)
 
+
+def golden(function, low, high, steps):
+    """Abscissa of the maximum of a unimodal function in [low, high], by a fixed count of golden-section steps."""
     a, b = high - GOLDEN * (high - low), low + GOLDEN * (high - low)
-    fa, fb = response(a), response(b)
-    for _ in range(REFINE):
+    fa, fb = function(a), function(b)
+    for _ in range(steps):
         if fa > fb:
             high, b, fb = b, a, fa
             a = high - GOLDEN * (high - low)
-            fa = response(a)
+            fa = function(a)
         else:
             low, a, fa = a, b, fb
             b = low + GOLDEN * (high - low)
-            fb = response(b)
-    time = (low + high) / 2
-    return response(time), float(time)
+            fb = function(b)
+    return (low + high) / 2
 
 
 def cr_rc2(tau_cr, tau1, tau2):
@@ -104,48 +107,32 @@ class Network:
     def lanes(self):
         return np.broadcast(*[np.asarray(value) for value in vars(self).values()]).shape
 
-    def capacitance(self):
+    def _stamp(self, branches, transconductances=()):
+        """Nodal matrix of two-terminal branches (node, node or None for ground, value) and
+        transconductances (row, column, value)."""
         shape = self.lanes()
         matrix = np.zeros(shape + (4, 4))
-
-        def couple(a, b, value):
+        for a, b, value in branches:
             value = np.broadcast_to(value, shape)
             matrix[..., a, a] += value
             if b is not None:
                 matrix[..., b, b] += value
                 matrix[..., a, b] -= value
                 matrix[..., b, a] -= value
-
-        couple(IN, None, self.ci1)
-        couple(IN, PRE, self.cf)
-        couple(PRE, None, self.co1)
-        couple(PRE, NODE, self.cpz)
-        couple(NODE, None, self.ci2)
-        couple(NODE, OUT, self.cfs)
-        couple(OUT, None, self.co2)
+        for row, column, value in transconductances:
+            matrix[..., row, column] += np.broadcast_to(value, shape)
         return matrix
+
+    def capacitance(self):
+        return self._stamp([(IN, None, self.ci1), (IN, PRE, self.cf), (PRE, None, self.co1), (PRE, NODE, self.cpz),
+                            (NODE, None, self.ci2), (NODE, OUT, self.cfs), (OUT, None, self.co2)])
 
     def conductance(self, feedback=0.0):
         """Conductance matrix, MRfs as the conductance feedback (zero for the nonlinear pulse)."""
-        shape = self.lanes()
-        matrix = np.zeros(shape + (4, 4))
-
-        def couple(a, b, value):
-            value = np.broadcast_to(value, shape)
-            matrix[..., a, a] += value
-            if b is not None:
-                matrix[..., b, b] += value
-                matrix[..., a, b] -= value
-                matrix[..., b, a] -= value
-
-        couple(IN, PRE, 1 / np.asarray(self.rf))
-        couple(PRE, None, self.go1)
-        matrix[..., PRE, IN] += np.broadcast_to(self.gm1, shape)
-        couple(PRE, NODE, np.asarray(self.copies) / np.asarray(self.rf))
-        couple(NODE, OUT, feedback)
-        couple(OUT, None, self.go2)
-        matrix[..., OUT, NODE] += np.broadcast_to(self.gm2, shape)
-        return matrix
+        rf = np.asarray(self.rf)
+        return self._stamp([(IN, PRE, 1 / rf), (PRE, None, self.go1), (PRE, NODE, np.asarray(self.copies) / rf),
+                            (NODE, OUT, feedback), (OUT, None, self.go2)],
+                           [(PRE, IN, self.gm1), (OUT, NODE, self.gm2)])
 
     def injected(self, charge):
         """Node voltages just after a charge lands on IN."""

@@ -7,6 +7,8 @@ import sympy
 from lcapy import Circuit, s
 from scipy import signal
 
+from . import chain
+
 ELEMENTARY_CHARGE = 1.602176634e-19
 POSITIVE = ("cf", "cpz", "cfs", "rf", "rfs", "ci1", "co1", "gm1", "go1", "ci2", "co2", "gm2", "go2")
 KEYS = POSITIVE + ("copies",)
@@ -112,23 +114,8 @@ def peak(function, span, points=GRID_POINTS, steps=GOLDEN_STEPS):
     if best == points - 1:
         raise ArithmeticError(f"OUT still rises at the end of the {span:g} window")
 
-    # golden section
-    low = grid[best - 1] if best else 0.0
-    high = grid[best + 1]
-    ratio = (math.sqrt(5) - 1) / 2
-    left, right = high - ratio * (high - low), low + ratio * (high - low)
-    left_value, right_value = function(left), function(right)
-    for _ in range(steps):
-        if left_value >= right_value:
-            high, right, right_value = right, left, left_value
-            left = high - ratio * (high - low)
-            left_value = function(left)
-        else:
-            low, left, left_value = left, right, right_value
-            right = low + ratio * (high - low)
-            right_value = function(right)
-
-    time, value = (left, left_value) if left_value >= right_value else (right, right_value)
+    time = chain.golden(function, grid[best - 1] if best else 0.0, grid[best + 1], steps)
+    value = function(time)
     if samples[best] > value:
         time, value = grid[best], samples[best]
     return time, value
