@@ -701,15 +701,16 @@ def report(design, rows, values):
 
     lines += ["", "| Point | Cf | Cfs | tau1 | tau2 | CR | CR-RC2 peak factor | Network poles | Linear gain | "
               "Gain 1000 e- | Doubled Cf | Peaking | ENC | Peak 4000 e- | Return 4000 e- | Within 2 % | "
-              "Linear within 2 % | Threshold |",
-              "| --- " * 18 + "|"]
+              "Linear return | Linear within 2 % | Threshold |",
+              "| --- " * 19 + "|"]
     for entry in values:
         lines.append(
             f"| {where(entry['point'])} | {entry['cf'] * 1e15:.2f} fF | {entry['cfs'] * 1e15:.2f} fF | "
             f"{entry['tau1'] * 1e9:.0f} ns | {entry['tau2'] * 1e9:.0f} ns | {entry['tau_cr'] * 1e9:.0f} ns | "
             f"{entry['peak_factor']:.4f} | {poles_text(entry['poles'])} | {entry['linear_gain'] * 1e6:.1f} uV/e- | {entry['gain'] * 1e6:.1f} uV/e- | "
             f"{entry['doubled_gain'] * 1e6:.1f} uV/e- | {entry['peaking'] * 1e9:.0f} ns | {entry['enc']:.1f} e- | "
-            f"{entry['peak_4000'] * 1e3:.0f} mV | {entry['return'] * 100:.2f} % | {entry['settle'] * 1e6:.2f} us | {entry['linear_settle'] * 1e6:.2f} us | "
+            f"{entry['peak_4000'] * 1e3:.0f} mV | {entry['return'] * 100:.2f} % | {entry['settle'] * 1e6:.2f} us | "
+            f"{entry['linear_return'] * 100:.2f} % | {entry['linear_settle'] * 1e6:.2f} us | "
             f"{entry['threshold_e']:.0f} e- |")
 
     tt = next(entry for entry in values if entry["point"] == design["_reference"])

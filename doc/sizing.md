@@ -93,17 +93,17 @@ The plan's CR-RC2 estimate, the charge gain times the peak factor of tau1, tau2 
 | leakage_shift (stretch) | pulse.leak_shift_mv | 5.953 mV | ss, -20 C | none mV |  | no limit |
 | leakage_gain (stretch) | pulse.leak_gain_pct | -2.019 % | ff, -20 C | none % |  | no limit |
 
-| Point | Cf | Cfs | tau1 | tau2 | CR | CR-RC2 peak factor | Network poles | Linear gain | Gain 1000 e- | Doubled Cf | Peaking | ENC | Peak 4000 e- | Return 4000 e- | Within 2 % | Linear within 2 % | Threshold |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 3.61 fF | 3.81 fF | 50 ns | 140 ns | 194 ns | 0.4062 | 249 ns pair, Q 0.70, 20 ns | 242.7 uV/e- | 157.4 uV/e- | 112.6 uV/e- | 123 ns | 22.4 e- | 294 mV | 0.13 % | 0.97 us | 1.28 us | 319 e- |
-| tt, 27 C | 3.61 fF | 3.82 fF | 58 ns | 161 ns | 185 ns | 0.3681 | 273 ns pair, Q 0.73, 24 ns | 223.8 uV/e- | 154.0 uV/e- | 108.4 uV/e- | 143 ns | 25.5 e- | 300 mV | 0.19 % | 1.06 us | 1.36 us | 386 e- |
-| tt, 85 C | 3.61 fF | 3.83 fF | 69 ns | 186 ns | 178 ns | 0.3310 | 298 ns pair, Q 0.76, 28 ns | 204.4 uV/e- | 150.7 uV/e- | 104.1 uV/e- | 169 ns | 29.3 e- | 306 mV | 0.25 % | 1.15 us | 1.44 us | 469 e- |
-| ss, -20 C | 4.46 fF | 4.68 fF | 48 ns | 138 ns | 239 ns | 0.4516 | 255 ns pair, Q 0.64, 19 ns | 199.1 uV/e- | 145.9 uV/e- | 97.9 uV/e- | 148 ns | 23.0 e- | 288 mV | 0.10 % | 1.01 us | 1.29 us | 380 e- |
-| ss, 27 C | 4.46 fF | 4.68 fF | 56 ns | 159 ns | 228 ns | 0.4136 | 281 ns pair, Q 0.68, 22 ns | 184.9 uV/e- | 140.5 uV/e- | 92.8 uV/e- | 169 ns | 26.2 e- | 291 mV | 0.23 % | 1.14 us | 1.46 us | 457 e- |
-| ss, 85 C | 4.46 fF | 4.70 fF | 67 ns | 183 ns | 219 ns | 0.3758 | 309 ns pair, Q 0.71, 26 ns | 170.2 uV/e- | 134.8 uV/e- | 87.8 uV/e- | 195 ns | 30.0 e- | 293 mV | 0.48 % | 1.24 us | 1.57 us | 570 e- |
-| ff, -20 C | 2.91 fF | 3.09 fF | 51 ns | 143 ns | 157 ns | 0.3593 | 245 ns pair, Q 0.75, 22 ns | 291.8 uV/e- | 167.7 uV/e- | 127.4 uV/e- | 104 ns | 22.1 e- | 300 mV | 0.18 % | 0.92 us | 1.18 us | 265 e- |
-| ff, 27 C | 2.91 fF | 3.10 fF | 60 ns | 165 ns | 150 ns | 0.3221 | 267 ns pair, Q 0.79, 26 ns | 267.0 uV/e- | 167.0 uV/e- | 124.8 uV/e- | 124 ns | 25.2 e- | 307 mV | 0.28 % | 0.99 us | 1.24 us | 326 e- |
-| ff, 85 C | 2.91 fF | 3.12 fF | 72 ns | 191 ns | 144 ns | 0.2866 | 289 ns pair, Q 0.81, 30 ns | 241.7 uV/e- | 166.1 uV/e- | 121.6 uV/e- | 149 ns | 28.9 e- | 317 mV | 0.35 % | 1.07 us | 1.30 us | 400 e- |
+| Point | Cf | Cfs | tau1 | tau2 | CR | CR-RC2 peak factor | Network poles | Linear gain | Gain 1000 e- | Doubled Cf | Peaking | ENC | Peak 4000 e- | Return 4000 e- | Within 2 % | Linear return | Linear within 2 % | Threshold |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, -20 C | 3.61 fF | 3.81 fF | 50 ns | 140 ns | 194 ns | 0.4062 | 249 ns pair, Q 0.70, 20 ns | 242.7 uV/e- | 157.4 uV/e- | 112.6 uV/e- | 123 ns | 22.4 e- | 294 mV | 0.13 % | 0.97 us | 0.43 % | 1.28 us | 319 e- |
+| tt, 27 C | 3.61 fF | 3.82 fF | 58 ns | 161 ns | 185 ns | 0.3681 | 273 ns pair, Q 0.73, 24 ns | 223.8 uV/e- | 154.0 uV/e- | 108.4 uV/e- | 143 ns | 25.5 e- | 300 mV | 0.19 % | 1.06 us | 0.71 % | 1.36 us | 386 e- |
+| tt, 85 C | 3.61 fF | 3.83 fF | 69 ns | 186 ns | 178 ns | 0.3310 | 298 ns pair, Q 0.76, 28 ns | 204.4 uV/e- | 150.7 uV/e- | 104.1 uV/e- | 169 ns | 29.3 e- | 306 mV | 0.25 % | 1.15 us | 1.31 % | 1.44 us | 469 e- |
+| ss, -20 C | 4.46 fF | 4.68 fF | 48 ns | 138 ns | 239 ns | 0.4516 | 255 ns pair, Q 0.64, 19 ns | 199.1 uV/e- | 145.9 uV/e- | 97.9 uV/e- | 148 ns | 23.0 e- | 288 mV | 0.10 % | 1.01 us | 1.12 % | 1.29 us | 380 e- |
+| ss, 27 C | 4.46 fF | 4.68 fF | 56 ns | 159 ns | 228 ns | 0.4136 | 281 ns pair, Q 0.68, 22 ns | 184.9 uV/e- | 140.5 uV/e- | 92.8 uV/e- | 169 ns | 26.2 e- | 291 mV | 0.23 % | 1.14 us | 1.75 % | 1.46 us | 457 e- |
+| ss, 85 C | 4.46 fF | 4.70 fF | 67 ns | 183 ns | 219 ns | 0.3758 | 309 ns pair, Q 0.71, 26 ns | 170.2 uV/e- | 134.8 uV/e- | 87.8 uV/e- | 195 ns | 30.0 e- | 293 mV | 0.48 % | 1.24 us | 2.67 % | 1.57 us | 570 e- |
+| ff, -20 C | 2.91 fF | 3.09 fF | 51 ns | 143 ns | 157 ns | 0.3593 | 245 ns pair, Q 0.75, 22 ns | 291.8 uV/e- | 167.7 uV/e- | 127.4 uV/e- | 104 ns | 22.1 e- | 300 mV | 0.18 % | 0.92 us | 0.38 % | 1.18 us | 265 e- |
+| ff, 27 C | 2.91 fF | 3.10 fF | 60 ns | 165 ns | 150 ns | 0.3221 | 267 ns pair, Q 0.79, 26 ns | 267.0 uV/e- | 167.0 uV/e- | 124.8 uV/e- | 124 ns | 25.2 e- | 307 mV | 0.28 % | 0.99 us | 0.56 % | 1.24 us | 326 e- |
+| ff, 85 C | 2.91 fF | 3.12 fF | 72 ns | 191 ns | 144 ns | 0.2866 | 289 ns pair, Q 0.81, 30 ns | 241.7 uV/e- | 166.1 uV/e- | 121.6 uV/e- | 149 ns | 28.9 e- | 317 mV | 0.35 % | 1.07 us | 0.73 % | 1.30 us | 400 e- |
 
 | At tt, 27 C, 100 e- | Gain | Peaking |
 | --- | --- | --- |
