@@ -344,8 +344,8 @@ class Feedback:
     """MRfs current against the OUT and shaper-input excursions at every point.
 
     The forward current is the saturated diode curve at the gate-source voltage of the moved OUT, and the reverse
-    current the same curve n times the drain-source voltage lower, which is exact in weak inversion with the
-    n-well on the source."""
+    current the same curve n times the drain-source voltage lower, as in weak inversion with the n-well on the
+    source. n is the measured zero-bias conductance over gm, so the small-signal resistance is the kit's own."""
 
     def __init__(self, table, points, mrfs, lanes=None):
         lanes = np.arange(len(points)) if lanes is None else np.asarray(lanes)
