@@ -26,6 +26,8 @@ RETURN_SHARE = 0.02
 SEARCH = 200
 NOISE_POINTS = 3000
 REPLICA_STEPS = 8
+REFERENCE_TEMP = 27                 # IBIAS takes its stated value here, and ITH is calibrated here
+BASELINE_RISE = (33, 55)            # mV, rise of the baseline reference at the 1 MHz train
 NOT_ESTIMATED = {
     "startup": "set by the precharge one-shot of the discriminator step",
     "powerdown_current": "set by the power-down switches of the discriminator step",
@@ -44,8 +46,9 @@ NEEDED_DEVICES = ("preamp_input", "preamp_load", "feedback", "shaper_finger", "s
                   "comparator")
 NEEDED_CAPACITORS = ("cf", "cpz", "cfs")
 NEEDED_PARASITICS = ("preamp_input", "preamp_output", "shaper_input", "out")
-MARGIN_KEYS = ("gain", "enc", "active_current", "peaking_time")
-BRANCH_NAMES = ("preamp_input", "shaper_input", "shaper_finger", "mrfs_replica", "ith")
+MARGIN_KEYS = ("gain", "enc", "baseline_return", "active_current", "peaking_time")
+BRANCH_NAMES = ("preamp_input", "shaper_input", "shaper_finger", "mrfs_replica", "ibias", "ith")
+LAW_KEYS = {"current", "ptat_share"}
 
 
 def _positive(path, key, value):
@@ -113,8 +116,17 @@ def load_design(path):
     for key in ("supply", "cr_constant", "mrfs_replica_w", "threshold_e", "threshold_sigma_budget_e",
                 "follower_current", "dout_driver_train"):
         _positive(path, key, design.get(key))
-    if design.get("mrfs_bias") not in ("ptat", "constant"):
-        raise DesignError(f"{path}: mrfs_bias must be ptat or constant")
+    bias = _section(path, design, "ibias")
+    unknown = set(bias) - LAW_KEYS
+    if unknown:
+        raise DesignError(f"{path}: ibias: unknown key {sorted(unknown)[0]}")
+    _positive(path, "ibias.current", bias.get("current"))
+    share = bias.get("ptat_share")
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 <= share <= 1:
+        raise DesignError(f"{path}: ibias.ptat_share: {share!r} is not a share from 0 (constant) to 1 (PTAT)")
+    if "mrfs_bias" in design:
+        raise DesignError(f"{path}: mrfs_bias: the MRfs replica is divided from IBIAS and follows its law "
+                          "(ibias.ptat_share), so the key must go")
     if design.get("return_arrangement") != "pmos_source_on_out":
         raise DesignError(f"{path}: return_arrangement: only pmos_source_on_out is modelled")
     branches = _section(path, design, "branches")
@@ -122,8 +134,9 @@ def load_design(path):
         if value not in BRANCH_NAMES:
             _positive(path, f"branches.{name}", value)
     for needed in BRANCH_NAMES:
-        if list(branches.values()).count(needed) < (2 if needed == "ith" else 1):
-            raise DesignError(f"{path}: branches must count {needed}" + (" twice" if needed == "ith" else ""))
+        wanted = 2 if needed == "ith" else 1
+        if list(branches.values()).count(needed) != wanted:
+            raise DesignError(f"{path}: branches must count {needed} " + ("twice" if needed == "ith" else "once"))
     for load, amplifier, count in (("preamp_load", "preamp_input", 1), ("shaper_load", "shaper_finger", fingers)):
         if not math.isclose(devices[load]["current"], count * devices[amplifier]["current"], rel_tol=1e-9):
             raise DesignError(f"{path}: devices.{load}.current must equal the current of {amplifier}"
@@ -249,6 +262,12 @@ def inverse(rows, key, target):
     return float(np.exp(np.interp(math.log(target), np.log(column), x)))
 
 
+def law(design, temp_c):
+    """IBIAS at temp_c over its 27 C value: (1 - share) + share T / 300.15 K."""
+    share = design["ibias"]["ptat_share"]
+    return 1 - share + share * (temp_c + chain.ZERO_C) / (REFERENCE_TEMP + chain.ZERO_C)
+
+
 def junction(table, point, device, entry):
     area, perimeter = table.junction(point, device)
     return area * entry["ad"] + perimeter * entry["pd"]
@@ -261,11 +280,12 @@ def constants(design, table, point, cf_scale=1.0):
     parasitics = design["parasitics"]
     copies = design["pole_zero_copies"]
     fingers = devices["shaper_finger"]["fingers"]
+    scale = law(design, point[1])
 
-    preamp = table.at(point, "preamp_input", devices["preamp_input"]["current"])
-    load = table.at(point, "preamp_load", devices["preamp_load"]["current"])
-    finger = table.at(point, "shaper_finger", devices["shaper_finger"]["current"])
-    shaper_load = table.at(point, "shaper_load", devices["shaper_load"]["current"])
+    preamp = table.at(point, "preamp_input", scale * devices["preamp_input"]["current"])
+    load = table.at(point, "preamp_load", scale * devices["preamp_load"]["current"])
+    finger = table.at(point, "shaper_finger", scale * devices["shaper_finger"]["current"])
+    shaper_load = table.at(point, "shaper_load", scale * devices["shaper_load"]["current"])
     feedback_junction = junction(table, point, "nfet", devices["feedback"])
 
     cf_mim = cf_scale * table.capacitor(point, "cf")
@@ -319,20 +339,19 @@ def replica_current(design, table, reference):
 
     The MRfs capacitance across Cfs depends on its current, so the current is found by a few fixed-point steps."""
     devices = design["devices"]
-    finger = table.at(reference, "shaper_finger", devices["shaper_finger"]["current"])
+    finger = table.at(reference, "shaper_finger", law(design, reference[1]) * devices["shaper_finger"]["current"])
     fixed = table.capacitor(reference, "cfs") + devices["shaper_finger"]["fingers"] * finger["cgd_f"]
     rows = table.curve(reference, "mrfs")
     current = inverse(rows, "g0_s", fixed / design["cr_constant"])
     for _ in range(REPLICA_STEPS):
         across = table.at(reference, "mrfs", current)["cds0_f"]
         current = inverse(rows, "g0_s", (fixed + across) / design["cr_constant"])
-    return current * design["mrfs_replica_w"] / devices["mrfs"]["w"]
+    return current * design["mrfs_replica_w"] / devices["mrfs"]["w"] / law(design, reference[1])
 
 
 def mrfs_bias(design, table, point):
-    replica = design["_replica"]
-    if design["mrfs_bias"] == "ptat":
-        replica *= (point[1] + chain.ZERO_C) / (27 + chain.ZERO_C)
+    """MRfs at its replica's current, which is divided from IBIAS and so follows its law."""
+    replica = design["_replica"] * law(design, point[1])
     current = replica * design["devices"]["mrfs"]["w"] / design["mrfs_replica_w"]
     values = table.at(point, "mrfs", current)
     values.update(replica=replica, slope=values["g0_s"] / values["gm_s"], conductance=values["g0_s"])
@@ -512,57 +531,72 @@ def estimate(design, table, points):
 
 
 def threshold(design, table, points, values, peaks):
-    """ITH for the nominal threshold at 85 C, then the threshold in electrons at every point."""
+    """ITH of each process corner for the nominal threshold at 27 C, then the threshold at every point.
+
+    ITH is constant over temperature, so the points at other temperatures show the drift. Md2 carries the
+    follower current at the law of IBIAS, and Md1 that current plus ITH."""
     charges = np.array(CHARGES, dtype=float)
-    base = design["follower_current"]
-    needed = {}
+    devices = design["devices"]
     for index, (entry, point) in enumerate(zip(values, points)):
-        rows = table.curve(point, "follower")
+        base = design["follower_current"] * law(design, point[1])
         follower = table.at(point, "follower", base)
+        entry["follower_current"], entry["follower_vgs"] = base, follower["vgs_v"]
         entry["follower_gain"] = follower["gm_s"] / (follower["gm_s"] + follower["gmb_s"] + follower["gds_s"])
-        curve = np.array([peaks[charge][index] for charge in CHARGES])
-        entry["peak_curve"] = curve
-        trip = float(np.interp(design["threshold_e"], charges, curve))
-        source = follower["vgs_v"] + entry["follower_gain"] * trip
-        needed[point] = inverse(rows, "vgs_v", source) - base
-    hot = [point for point in points if point[1] == max(temp for _, temp in points)]
-    ith = min(needed[point] for point in hot)
-    design["_ith"] = ith
-    for index, (entry, point) in enumerate(zip(values, points)):
-        follower = table.at(point, "follower", base)
-        loaded = table.at(point, "follower", base + ith)
-        trip = (loaded["vgs_v"] - follower["vgs_v"]) / entry["follower_gain"]
+        entry["peak_curve"] = np.array([peaks[charge][index] for charge in CHARGES])
+
+    calibrated = {}
+    for corner in dict.fromkeys(corner for corner, _ in points):
+        point = (corner, REFERENCE_TEMP)
+        if point not in points:
+            raise DesignError(f"no point at {corner}, {REFERENCE_TEMP} C to calibrate ITH on")
+        entry = values[points.index(point)]
+        trip = float(np.interp(design["threshold_e"], charges, entry["peak_curve"]))
+        source = entry["follower_vgs"] + entry["follower_gain"] * trip
+        calibrated[corner] = inverse(table.curve(point, "follower"), "vgs_v", source) - entry["follower_current"]
+    design["_ith"] = calibrated
+
+    follower_sigma = table.avt("pfet") / math.sqrt(devices["follower"]["w"] * devices["follower"]["l"])
+    comparator = devices["comparator"]
+    comparator_sigma = table.avt(comparator["device"]) / math.sqrt(comparator["w"] * comparator["l"])
+    for entry, point in zip(values, points):
+        entry["ith"] = calibrated[point[0]]
+        loaded = table.at(point, "follower", entry["follower_current"] + entry["ith"])
+        trip = (loaded["vgs_v"] - entry["follower_vgs"]) / entry["follower_gain"]
         curve = entry["peak_curve"]
         if not curve[0] <= trip <= curve[-1]:
             raise DesignError(f"threshold of {trip * 1e3:.1f} mV at OUT is outside the pulses at "
                               f"{point[0]}, {point[1]} C")
         electrons = float(np.interp(trip, curve, charges))
         slope = float(np.interp(electrons, charges, np.gradient(curve, charges)))
-        entry["ith_needed"], entry["threshold_mv"], entry["threshold_e"] = needed[point], trip * 1e3, electrons
+        entry["threshold_mv"], entry["threshold_e"] = trip * 1e3, electrons
 
-        # follower pair and comparator pair, referred to OUT and the input
-        devices = design["devices"]
-        follower_sigma = table.avt("pfet") / math.sqrt(devices["follower"]["w"] * devices["follower"]["l"])
-        comparator = devices["comparator"]
-        comparator_sigma = table.avt(comparator["device"]) / math.sqrt(comparator["w"] * comparator["l"])
-        sigma = math.sqrt(2 * follower_sigma ** 2 + 2 * comparator_sigma ** 2) / entry["follower_gain"]
-        entry["threshold_sigma"] = sigma / slope
+        # each follower's offset reaches its source through its own gain, and the trip is referred to OUT
+        # through the gain of Md2
+        md1_gain = loaded["gm_s"] / (loaded["gm_s"] + loaded["gmb_s"] + loaded["gds_s"])
+        variance = (md1_gain ** 2 + entry["follower_gain"] ** 2) * follower_sigma ** 2 + 2 * comparator_sigma ** 2
+        entry["threshold_sigma"] = math.sqrt(variance) / entry["follower_gain"] / slope
+        entry["threshold_floor"] = electrons - 5 * entry["enc"] - 3 * entry["threshold_sigma"]
 
 
 def supply(design, values):
-    """Branch currents from the table of branches, amplifier branches at their device currents."""
+    """Supply current of every point: each branch at the law of IBIAS, and ITH at its corner's calibrated value."""
     devices = design["devices"]
+    finger = devices["shaper_finger"]
     for entry in values:
+        scale = law(design, entry["point"][1])
         named = {
-            "preamp_input": devices["preamp_input"]["current"],
-            "shaper_input": devices["shaper_finger"]["fingers"] * devices["shaper_finger"]["current"],
-            "shaper_finger": devices["shaper_finger"]["current"],
+            "preamp_input": scale * devices["preamp_input"]["current"],
+            "shaper_input": scale * finger["fingers"] * finger["current"],
+            "shaper_finger": scale * finger["current"],
             "mrfs_replica": entry["mrfs"]["replica"],
-            "ith": design["_ith"],
+            "ibias": scale * design["ibias"]["current"],
+            "ith": entry["ith"],
         }
-        total = sum(named.get(value, value) for value in design["branches"].values())
-        entry["active_current"] = total
-        entry["train_supply"] = total + design["dout_driver_train"]
+        entry["law"] = scale
+        entry["branches"] = {name: named[value] if value in named else scale * value
+                             for name, value in design["branches"].items()}
+        entry["active_current"] = sum(entry["branches"].values())
+        entry["train_supply"] = entry["active_current"] + scale * design["dout_driver_train"]
 
 
 # ROWS
@@ -623,7 +657,17 @@ def judge(row, figures, goal=None):
 DESIGN_ROWS = {
     "mrfs_gate_headroom": ("MRfs gate above VSS", "gate_headroom", 1.0, "V"),
     "train_headroom": ("preamplifier input headroom at the 1 MHz train", "train_headroom", 1.0, "V"),
+    "threshold_floor": ("threshold less five ENC and three threshold sigma", "threshold_floor", 1.0, "e-"),
 }
+
+
+def figures_of(values, key, scale=1.0):
+    return {entry["point"]: entry[key] * scale for entry in values}
+
+
+def each_point(row, figures, goal=None):
+    """Status of a row at every point on its own, so that a miss is charged to its own point only."""
+    return {point: judge(row, {point: value}, goal).status for point, value in figures.items()}
 
 
 def verdicts(design, rows, values):
@@ -631,7 +675,7 @@ def verdicts(design, rows, values):
     result = []
     for name, (about, key, scale, unit) in DESIGN_ROWS.items():
         row = Row(f"{name} (design)", about, unit, low=design["design_limits"][name])
-        result.append(judge(row, {entry["point"]: entry[key] * scale for entry in values}))
+        result.append(judge(row, figures_of(values, key, scale)))
     for row in rows:
         if row.name in NOT_ESTIMATED:
             result.append(Verdict(row, reason=NOT_ESTIMATED[row.name]))
@@ -639,9 +683,7 @@ def verdicts(design, rows, values):
         if row.name not in FIGURES:
             raise DesignError(f"{row.name}: the sizing script has no estimate for this row")
         key, scale = FIGURES[row.name]
-        figures = {entry["point"]: entry[key] * scale for entry in values}
-        goal = goals.get("peaking_time") if row.name == "peaking_time" else goals.get(row.name)
-        result.append(judge(row, figures, goal))
+        result.append(judge(row, figures_of(values, key, scale), goals.get(row.name)))
     return result
 
 
@@ -680,10 +722,16 @@ def margin_text(verdict):
         return ""
     if row.low is not None and row.high is not None:
         return f"{verdict.margin:.1f} {row.unit}"
+    limit = row.low if row.low is not None else row.high
     if row.unit == "V":
-        limit = row.low if row.low is not None else row.high
         return f"{abs(limit) * verdict.margin * 1e3:.0f} mV"
+    if limit == 0:
+        return f"{verdict.margin:.0f} {row.unit}"
     return f"{100 * verdict.margin:.0f} %"
+
+
+def row_named(rows, name):
+    return next(row for row in rows if row.name == name)
 
 
 def report(design, rows, values):
@@ -699,19 +747,38 @@ def report(design, rows, values):
         lines.append(f"| {name} | {row.figure} | {verdict.value:.4g} {row.unit} | {where(verdict.point)} | "
                      f"{limit_text(row)} {row.unit} | {margin_text(verdict)} | {verdict.status} |")
 
+    share = design["ibias"]["ptat_share"]
+    temps = sorted({entry["point"][1] for entry in values})
+    lines += ["", f"| IBIAS law, PTAT share {share:g} | " + " | ".join(f"{temp} C" for temp in temps) + " |",
+              "| --- " * (len(temps) + 1) + "|",
+              "| Factor | " + " | ".join(f"{law(design, temp):.4f}" for temp in temps) + " |",
+              "| IBIAS | " + " | ".join(f"{law(design, temp) * design['ibias']['current'] * 1e9:.2f} nA"
+                                        for temp in temps) + " |"]
+
+    supply_row = row_named(rows, "active_current")
+    supply_status = each_point(supply_row, figures_of(values, "active_current", 1e6),
+                               design["margins"].get("active_current"))
+    lines += ["", "| Point | Peaking | Gain 1000 e- | Doubled Cf | ENC | Return 4000 e- | Within 2 % | Supply | "
+              "Supply row | ITH | Threshold | At OUT | Threshold sigma |",
+              "| --- " * 13 + "|"]
+    for entry in values:
+        lines.append(
+            f"| {where(entry['point'])} | {entry['peaking'] * 1e9:.0f} ns | {entry['gain'] * 1e6:.1f} uV/e- | "
+            f"{entry['doubled_gain'] * 1e6:.1f} uV/e- | {entry['enc']:.1f} e- | {entry['return'] * 100:.2f} % | "
+            f"{entry['settle'] * 1e6:.2f} us | {entry['active_current'] * 1e6:.3f} uA | "
+            f"{supply_status[entry['point']]} | {entry['ith'] * 1e9:.1f} nA | {entry['threshold_e']:.0f} e- | "
+            f"{entry['threshold_mv']:.1f} mV | {entry['threshold_sigma']:.1f} e- |")
+
     lines += ["", "| Point | Cf | Cfs | tau1 | tau2 | CR | CR-RC2 peak factor | Network poles | Linear gain | "
-              "Gain 1000 e- | Doubled Cf | Peaking | ENC | Peak 4000 e- | Return 4000 e- | Within 2 % | "
-              "Linear return | Linear within 2 % | Threshold |",
-              "| --- " * 19 + "|"]
+              "Peak 4000 e- | Linear return | Linear within 2 % |",
+              "| --- " * 12 + "|"]
     for entry in values:
         lines.append(
             f"| {where(entry['point'])} | {entry['cf'] * 1e15:.2f} fF | {entry['cfs'] * 1e15:.2f} fF | "
             f"{entry['tau1'] * 1e9:.0f} ns | {entry['tau2'] * 1e9:.0f} ns | {entry['tau_cr'] * 1e9:.0f} ns | "
-            f"{entry['peak_factor']:.4f} | {poles_text(entry['poles'])} | {entry['linear_gain'] * 1e6:.1f} uV/e- | {entry['gain'] * 1e6:.1f} uV/e- | "
-            f"{entry['doubled_gain'] * 1e6:.1f} uV/e- | {entry['peaking'] * 1e9:.0f} ns | {entry['enc']:.1f} e- | "
-            f"{entry['peak_4000'] * 1e3:.0f} mV | {entry['return'] * 100:.2f} % | {entry['settle'] * 1e6:.2f} us | "
-            f"{entry['linear_return'] * 100:.2f} % | {entry['linear_settle'] * 1e6:.2f} us | "
-            f"{entry['threshold_e']:.0f} e- |")
+            f"{entry['peak_factor']:.4f} | {poles_text(entry['poles'])} | {entry['linear_gain'] * 1e6:.1f} uV/e- | "
+            f"{entry['peak_4000'] * 1e3:.0f} mV | {entry['linear_return'] * 100:.2f} % | "
+            f"{entry['linear_settle'] * 1e6:.2f} us |")
 
     tt = next(entry for entry in values if entry["point"] == design["_reference"])
     lines += ["", f"| At {where(tt['point'])}, 100 e- | Gain | Peaking |", "| --- | --- | --- |",
@@ -723,18 +790,36 @@ def report(design, rows, values):
               f"{tt['cr_rc2_peaking'] * 1e9:.1f} ns |",
               f"| Pulse integration with MRfs | {tt['small_gain'] * 1e6:.1f} uV/e- | "
               f"{tt['small_peaking'] * 1e9:.1f} ns |"]
+
     matched = tt["cpz"] / tt["cf"]
-    hottest = max(entry["point"][1] for entry in values)
-    hot = ", ".join(f"{entry['ith_needed'] * 1e9:.1f}" for entry in values if entry["point"][1] == hottest)
+    calibrated = ", ".join(f"{current * 1e9:.1f} nA at {corner}" for corner, current in design["_ith"].items())
+    by = {entry["point"]: entry for entry in values}
     lines += [
         "",
         f"- Pole-zero copies: {design['pole_zero_copies']} drawn, Cpz over the effective Cf is {matched:.2f} at "
         f"{where(tt['point'])} ({min(e['cpz'] / e['cf'] for e in values):.2f} to "
         f"{max(e['cpz'] / e['cf'] for e in values):.2f} over the points).",
-        f"- MRfs replica current: {design['_replica'] * 1e9:.3f} nA at {where(tt['point'])} ({design['mrfs_bias']}).",
-        f"- ITH: {design['_ith'] * 1e9:.1f} nA, the least of {hot} nA at the hottest points. Threshold "
-        f"{min(e['threshold_e'] for e in values):.0f} to {max(e['threshold_e'] for e in values):.0f} e- "
-        f"({min(e['threshold_mv'] for e in values):.1f} to {max(e['threshold_mv'] for e in values):.1f} mV at OUT).",
+        f"- MRfs replica current: {design['_replica'] * 1e9:.3f} nA at {REFERENCE_TEMP} C, following the law of "
+        f"IBIAS ({min(e['mrfs']['replica'] for e in values) * 1e9:.3f} to "
+        f"{max(e['mrfs']['replica'] for e in values) * 1e9:.3f} nA).",
+        f"- ITH calibrated at {REFERENCE_TEMP} C for {design['threshold_e']:g} e- and held at every temperature: "
+        f"{calibrated}. Threshold {min(e['threshold_e'] for e in values):.0f} to "
+        f"{max(e['threshold_e'] for e in values):.0f} e- ({min(e['threshold_mv'] for e in values):.1f} to "
+        f"{max(e['threshold_mv'] for e in values):.1f} mV at OUT).",
+    ]
+    cold, hot = min(temps), max(temps)
+    if ("tt", cold) in by and ("tt", hot) in by:
+        drift = (by[("tt", hot)]["threshold_e"] - by[("tt", cold)]["threshold_e"]) / (hot - cold)
+        lines.append(f"- Threshold drift at tt from {cold} to {hot} C: {drift:+.2f} e-/K at a fixed ITH.")
+    if ("ss", hot) in by:
+        entry = by[("ss", hot)]
+        peak = entry["gain"] * 1000 * 1e3
+        rises = ", ".join(f"{peak - entry['threshold_mv'] - rise:+.1f} mV with a {rise:g} mV rise"
+                          for rise in BASELINE_RISE)
+        lines.append(f"- 1000 e- peak at ss, {hot} C: {peak:.1f} mV against a threshold of "
+                     f"{entry['threshold_mv']:.1f} mV at OUT, which leaves {rises} of the baseline reference at "
+                     f"1 MHz.")
+    lines += [
         f"- Nominal threshold {design['threshold_e']:g} e- against five times the worst ENC plus three times the "
         f"worst threshold sigma: {5 * max(e['enc'] for e in values) + 3 * max(e['threshold_sigma'] for e in values):.0f} e-.",
         f"- Mf at the 1 MHz train of 1000 e-: {tt['train_current'] * 1e12:.0f} pA, preamplifier output "
@@ -742,7 +827,8 @@ def report(design, rows, values):
         f"lower, against {min(e['headroom'] - e['swing_1000'] for e in values) * 1e3:.0f} mV of headroom "
         f"below the baseline less a 1000 e- step.",
         f"- Supply current: {min(e['active_current'] for e in values) * 1e6:.3f} to "
-        f"{max(e['active_current'] for e in values) * 1e6:.3f} uA, both ITH branches counted.",
+        f"{max(e['active_current'] for e in values) * 1e6:.3f} uA, both ITH branches counted; "
+        f"{max(e['train_supply'] for e in values) * 1e6:.3f} uA at most with the DOUT driver at the 1 MHz train.",
     ]
     return "\n".join(lines)
 

@@ -1,11 +1,12 @@
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
 import yaml
 
-from rinprim import chain, sizing
+from rinprim import chain, characterise, sizing
 from rinprim.sizing import DesignError, Row, judge
 
 DESIGN = sizing.ROOT / sizing.DESIGN
@@ -89,9 +90,7 @@ def test_committed_design_meets_every_binding_and_design_row(estimated):
             (verdict.row.name, verdict.value, verdict.status)
 
 
-@pytest.mark.parametrize("name", ["gain", "enc", "active_current", pytest.param("peaking_time", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: 104 to 195 ns, 4 ns inside the window where the goal is 10 ns; with the MRfs "
-                        "gate 0.1 V above VSS no scanned size spread the peaking by less than 1.84 times"))])
+@pytest.mark.parametrize("name", ["gain", "enc", "baseline_return", "active_current", "peaking_time"])
 def test_committed_design_reaches_its_margin_goal(estimated, name):
     design, rows, values = estimated
     verdict = next(verdict for verdict in sizing.verdicts(design, rows, values) if verdict.row.name == name)
@@ -130,13 +129,98 @@ def test_cr_constant_is_the_design_value_at_tt_27(estimated):
     assert by_point(values)[("tt", 27)]["tau_cr"] == pytest.approx(design["cr_constant"], rel=0.01)
 
 
-def test_supply_current_by_hand(estimated):
+def test_law_by_hand():
+    design = {"ibias": {"current": 20e-9, "ptat_share": 0.6}}
+    assert sizing.law(design, 27) == pytest.approx(1.0, rel=1e-12)
+    assert sizing.law(design, 85) == pytest.approx(0.4 + 0.6 * 358.15 / 300.15, rel=1e-12)
+    assert sizing.law(design, -20) == pytest.approx(0.4 + 0.6 * 253.15 / 300.15, rel=1e-12)
+    design["ibias"]["ptat_share"] = 0.0
+    assert sizing.law(design, 85) == 1.0
+
+
+def test_branch_currents_follow_the_law_by_hand(estimated):
+    """At tt, 85 C every IBIAS branch is its 27 C value times 358.15 K / 300.15 K, and ITH is the 27 C one."""
     design, _, values = estimated
-    entry = by_point(values)[("tt", 27)]
-    ith, replica = design["_ith"], entry["mrfs"]["replica"]
-    hand = (450 + 4 * 70 + 70 + 0.001 + 5 + 20 + 20 + 100 + 50 + 50) * 1e-9 + 2 * ith + replica
+    assert design["ibias"]["ptat_share"] == 1.0
+    ratio = 358.15 / 300.15
+    entry = by_point(values)[("tt", 85)]
+    branches = entry["branches"]
+    assert branches["preamp_input"] == pytest.approx(320e-9 * ratio, rel=1e-9)
+    assert branches["shaper_input"] == pytest.approx(4 * 80e-9 * ratio, rel=1e-9)
+    assert branches["ibias_reference"] == pytest.approx(20e-9 * ratio, rel=1e-9)
+    assert branches["comparator_tail"] == pytest.approx(50e-9 * ratio, rel=1e-9)
+    assert entry["preamp"]["id_a"] == pytest.approx(320e-9 * ratio, rel=1e-9)
+    assert entry["mrfs"]["replica"] == pytest.approx(design["_replica"] * ratio, rel=1e-9)
+    ith = by_point(values)[("tt", 27)]["ith"]
+    assert branches["ith_input"] == branches["ith_copy_md1"] == ith == entry["ith"]
+    hand = ((320 + 320 + 80 + 0.001 + 5 + 20 + 20 + 50 + 20 + 20 + 5) * 1e-9 * ratio
+            + design["_replica"] * ratio + 2 * ith)
     assert entry["active_current"] == pytest.approx(hand, rel=1e-9)
-    assert entry["train_supply"] == pytest.approx(hand + 50e-9, rel=1e-9)
+    assert entry["train_supply"] == pytest.approx(hand + 50e-9 * ratio, rel=1e-9)
+
+
+def test_preamplifier_gm_against_a_second_simulation(tmp_path, estimated):
+    """gm of the preamplifier input from a finite difference of a diode's copy, at the law's current."""
+    design, _, values = estimated
+    corners, _ = characterise.read_limits(sizing.ROOT / sizing.LIMITS)
+    corner = next(corner for corner in corners if corner["name"] == "tt")
+    model = characterise.MODELS["nfet"]
+    body = ["I1 0 g dc 1e-7", f"X1 g g 0 0 {model} w=2 l=1 nf=1",
+            "Eg gx 0 g 0 1", "Ed dx 0 g 0 1", "Vstep gx g2 dc 0", "Vsense dx d2 0",
+            f"X2 d2 g2 0 0 {model} w=2 l=1 nf=1"]
+    control = []
+    for temp in (-20, 85):
+        current = 320e-9 * (temp + 273.15) / 300.15
+        control += [f"option temp={temp}", f"alter I1 dc = {current!r}", "dc Vstep -1e-3 1e-3 1e-3",
+                    "let q = (vecmax(i(Vsense)) - vecmin(i(Vsense))) / 2e-3", f'echo "@hand {temp} $&q"',
+                    "destroy all"]
+    deck = "\n".join(["* preamplifier gm"] + characterise.header(corner, characterise.models_folder()) + body
+                     + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    (tmp_path / "gm.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "gm.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr[-2000:]
+    hand = {float(key): float(value) for key, value in
+            (line.split()[1:] for line in run.stdout.splitlines() if line.startswith("@hand "))}
+    assert set(hand) == {-20.0, 85.0}
+    # the table's own gm reads 0.5 % under the finite difference, and its interpolation between 1-2-5 steps
+    # adds about 1 %
+    for temp in (-20, 85):
+        assert by_point(values)[("tt", temp)]["preamp"]["gm_s"] == pytest.approx(hand[temp], rel=0.03), temp
+    # a PTAT current holds gm near flat, where a constant one would lose about a third from -20 to 85 C
+    assert hand[85] / hand[-20] == pytest.approx(1.0, abs=0.05)
+
+
+def test_supply_just_past_its_limit_fails_that_point_only():
+    rows, _ = sizing.load_limits(LIMITS)
+    row = next(row for row in rows if row.name == "active_current")
+    design = {"ibias": {"current": 20e-9, "ptat_share": 1.0}, "dout_driver_train": 50e-9,
+              "devices": {"preamp_input": {"current": 300e-9}, "shaper_finger": {"fingers": 4, "current": 80e-9}},
+              "branches": {"preamp_input": "preamp_input", "shaper_input": "shaper_input", "out_replica": "shaper_finger",
+                           "mrfs_replica": "mrfs_replica", "ibias_reference": "ibias", "tail": 50e-9,
+                           "ith_input": "ith", "ith_copy_md1": "ith"}}
+    points = [("tt", 85), ("ff", 85)]
+    ratio = 358.15 / 300.15
+    others = (300 + 320 + 80 + 20 + 50) * 1e-9 * ratio + 1e-9
+    for over in (0, 1):
+        values = []
+        for index, point in enumerate(points):
+            target = 1.5e-6 * (1 + 1e-6 if index == over else 1 - 1e-6)
+            values.append({"point": point, "mrfs": {"replica": 1e-9}, "ith": (target - others) / 2})
+        sizing.supply(design, values)
+        status = sizing.each_point(row, sizing.figures_of(values, "active_current", 1e6))
+        assert status[points[over]] == "miss"
+        assert status[points[1 - over]] == "met"
+        assert sizing.judge(row, sizing.figures_of(values, "active_current", 1e6)).point == points[over]
+
+
+@pytest.mark.parametrize("first, second", [(1.40, 1.25), (1.25, 1.40)])
+def test_worst_supply_point_in_both_orders(estimated, first, second):
+    _, rows, _ = estimated
+    row = next(row for row in rows if row.name == "active_current")
+    verdict = judge(row, {A: first, B: second}, goal=0.1)
+    assert verdict.point == (A if first > second else B)
+    assert verdict.value == max(first, second)
+    assert verdict.status == "met, short of the margin goal"
 
 
 def test_mean_train_current_and_its_shift_by_hand(estimated):
@@ -162,44 +246,91 @@ def test_lcapy_agrees_with_the_network(estimated):
 
 
 class Followers:
-    """A weak-inversion follower, Vsg = n Ut ln(I / I0), with gmb = 0.3 gm, so its gain is 1/1.3."""
+    """A weak-inversion follower, Vsg = n Ut ln(I / I0) at the point's temperature, with gmb = 0.3 gm, so its
+    gain is 1/1.3 at every current."""
     slope, scale = 1.5, 1e-12
 
-    def __init__(self, ut):
-        self.ut = ut
-
-    def row(self, current):
-        gm = current / (self.slope * self.ut)
-        return {"id_a": current, "vgs_v": self.slope * self.ut * math.log(current / self.scale), "gm_s": gm,
+    def row(self, point, current):
+        ut = chain.thermal_voltage(point[1])
+        gm = current / (self.slope * ut)
+        return {"id_a": current, "vgs_v": self.slope * ut * math.log(current / self.scale), "gm_s": gm,
                 "gmb_s": 0.3 * gm, "gds_s": 0.0}
 
     def curve(self, point, name):
-        return [self.row(current) for current in np.geomspace(1e-9, 1e-5, 200)]
+        return [self.row(point, current) for current in np.geomspace(1e-9, 1e-5, 400)]
 
     def at(self, point, name, current):
-        return self.row(current)
+        return self.row(point, current)
 
     def avt(self, device):
         return 0.01
 
 
-@pytest.mark.parametrize("gains", [(150e-6, 120e-6), (120e-6, 150e-6)])
+def follower_design():
+    return {"threshold_e": 570, "follower_current": 20e-9, "ibias": {"current": 20e-9, "ptat_share": 1.0},
+            "devices": {"follower": {"w": 2, "l": 4}, "comparator": {"device": "nfet", "w": 4, "l": 2}}}
+
+
+def calibrate(points, gains, encs):
+    """The threshold step on linear peaks, peak = charge x gain, with one gain per corner."""
+    design = follower_design()
+    values = [{"point": point, "enc": enc} for point, enc in zip(points, encs)]
+    peaks = {charge: np.array([charge * gains[corner] for corner, _ in points]) for charge in sizing.CHARGES}
+    sizing.threshold(design, Followers(), points, values, peaks)
+    return design, values
+
+
+@pytest.mark.parametrize("gains", [{"tt": 150e-6, "ff": 120e-6}, {"tt": 120e-6, "ff": 150e-6}])
 def test_threshold_current_by_hand(gains):
-    """Two hot points of unequal gain: ITH is the least of the two, I0 (exp(g dV / n Ut) - 1)."""
-    points = [("tt", 85), ("ss", 85)]
-    ut = chain.thermal_voltage(85)
-    table = Followers(ut)
-    design = {"threshold_e": 570, "follower_current": 20e-9,
-              "devices": {"follower": {"w": 2, "l": 4}, "comparator": {"device": "nfet", "w": 4, "l": 2}}}
-    values = [{} for _ in points]
-    peaks = {charge: np.array([charge * gain for gain in gains]) for charge in sizing.CHARGES}
-    sizing.threshold(design, table, points, values, peaks)
-    follower_gain = 1 / 1.3
-    hand = [20e-9 * (math.exp(follower_gain * 570 * gain / (1.5 * ut)) - 1) for gain in gains]
-    assert design["_ith"] == pytest.approx(min(hand), rel=1e-3)
-    lower = gains.index(min(gains))
-    assert values[lower]["threshold_e"] == pytest.approx(570, rel=1e-3)
-    assert values[1 - lower]["threshold_e"] == pytest.approx(570 * min(gains) / max(gains), rel=1e-3)
+    """ITH of each corner at 27 C is I0 (exp(g q gain / n Ut) - 1), held at 85 C, where the threshold follows."""
+    points = [("tt", 27), ("tt", 85), ("ff", 27), ("ff", 85)]
+    design, values = calibrate(points, gains, [20.0] * 4)
+    follower_gain, n = 1 / 1.3, Followers.slope
+    cool, warm = chain.thermal_voltage(27), chain.thermal_voltage(85)
+    base = 20e-9 * 358.15 / 300.15
+    for corner, gain in gains.items():
+        ith = 20e-9 * (math.exp(follower_gain * 570 * gain / (n * cool)) - 1)
+        assert design["_ith"][corner] == pytest.approx(ith, rel=1e-3)
+        at_27, at_85 = (values[points.index((corner, temp))] for temp in (27, 85))
+        assert at_27["threshold_e"] == pytest.approx(570, rel=1e-3)
+        assert at_27["ith"] == at_85["ith"] == design["_ith"][corner]
+        trip = n * warm * math.log((base + ith) / base) / follower_gain
+        assert at_85["threshold_e"] == pytest.approx(trip / gain, rel=1e-3)
+    sigma = 0.01 / math.sqrt(8)
+    for entry in values:
+        gain = gains[entry["point"][0]]
+        hand = math.sqrt(2 * follower_gain ** 2 * sigma ** 2 + 2 * sigma ** 2) / follower_gain / gain
+        assert entry["threshold_sigma"] == pytest.approx(hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("encs", [(20.0, 40.0), (40.0, 20.0)])
+def test_worst_threshold_point_in_both_orders(encs):
+    points = [("tt", 27), ("ff", 27)]
+    _, values = calibrate(points, {"tt": 150e-6, "ff": 150e-6}, encs)
+    row = Row("threshold_floor (design)", "floor", "e-", low=0)
+    verdict = judge(row, sizing.figures_of(values, "threshold_floor"))
+    assert verdict.point == points[encs.index(40.0)]
+    sigma = values[0]["threshold_sigma"]
+    assert verdict.value == pytest.approx(570 - 5 * 40.0 - 3 * sigma, rel=1e-3)
+    assert judge(Row("floor", "floor", "e-", low=verdict.value + 1e-6), sizing.figures_of(values, "threshold_floor")
+                 ).status == "miss"
+
+
+def test_calibration_needs_a_point_at_27_c():
+    with pytest.raises(DesignError, match="no point at ff, 27 C to calibrate ITH on"):
+        calibrate([("tt", 27), ("ff", 85)], {"tt": 150e-6, "ff": 150e-6}, [20.0, 20.0])
+
+
+def test_drift_and_the_raised_threshold_are_printed(estimated):
+    design, rows, values = estimated
+    text = sizing.report(design, rows, values)
+    entry = by_point(values)
+    drift = (entry[("tt", 85)]["threshold_e"] - entry[("tt", -20)]["threshold_e"]) / 105
+    assert f"Threshold drift at tt from -20 to 85 C: {drift:+.2f} e-/K" in text
+    assert "1000 e- peak at ss, 85 C" in text and "with a 55 mV rise" in text
+    for corner in ("tt", "ss", "ff"):
+        assert entry[(corner, 27)]["threshold_e"] == pytest.approx(design["threshold_e"], rel=1e-3)
+        assert entry[(corner, -20)]["ith"] == entry[(corner, 85)]["ith"] == design["_ith"][corner]
 
 
 # BAD INPUTS
@@ -217,7 +348,16 @@ def write_design(tmp_path, change):
     (lambda design: design["devices"]["mrfs"].update(colour="red"), "unknown key colour"),
     (lambda design: design["devices"]["shaper_load"].update(current=200e-9), "shaper_load.current must equal"),
     (lambda design: design["branches"].pop("ith_input"), "must count ith twice"),
-    (lambda design: design.update(mrfs_bias="cubic"), "mrfs_bias"),
+    (lambda design: design["branches"].update(load_bias="ibias"), "must count ibias once"),
+    (lambda design: design.update(mrfs_bias="ptat"), "mrfs_bias: the MRfs replica is divided from IBIAS"),
+    (lambda design: design.pop("ibias"), "missing key ibias"),
+    (lambda design: design.update(ibias="ptat"), "ibias is not a mapping"),
+    (lambda design: design["ibias"].pop("ptat_share"), r"ibias.ptat_share: None is not a share"),
+    (lambda design: design["ibias"].update(ptat_share=1.01), r"ibias.ptat_share: 1.01 is not a share"),
+    (lambda design: design["ibias"].update(ptat_share=-0.01), r"ibias.ptat_share: -0.01 is not a share"),
+    (lambda design: design["ibias"].update(ptat_share="half"), r"ibias.ptat_share: 'half' is not a share"),
+    (lambda design: design["ibias"].update(current=0), r"ibias.current: 0 is not a positive number"),
+    (lambda design: design["ibias"].update(law="ptat"), "ibias: unknown key law"),
     (lambda design: design["devices"].pop("follower"), "devices.follower is missing"),
     (lambda design: design.update(pole_zero_copies=12.5), "pole_zero_copies"),
 ])

@@ -86,14 +86,14 @@ After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.to
 
 ## Channel sizing
 
-channel/design.yaml holds the channel's starting design: device sizes and currents, the MIM plates, the CR constant, the MRfs bias, the branch currents and the nominal threshold in electrons. Two commands turn it into the figures that the schematic starts from:
+channel/design.yaml holds the channel's starting design: device sizes and currents, the MIM plates, the CR constant, the temperature law of IBIAS, the branch currents and the nominal threshold in electrons. Two commands turn it into the figures that the schematic starts from:
 
 ```sh
 python3 -m rinprim.characterise    # device table at tt, ss, ff and -20, 27, 85 C into channel/device_data (make device-data)
 python3 -m rinprim.sizing          # every row of signoff/channel.limits.toml estimated at its worst corner point
 ```
 
-The characterisation runs one ngspice deck per process corner in build/characterise and rewrites the committed tables. The sizing script prints one table of rows, estimates, worst points, limits and margins, then the figures at each point. `python3 -m rinprim.sizing --doc doc/sizing.md` rewrites the generated block of the sizing note, and doc/sizing.md explains the design and the method. `make test` runs both checks below, so a changed design.yaml must come with a new table and note.
+The characterisation runs one ngspice deck per process corner in build/characterise and rewrites the committed tables. The sizing script prints one table of rows, estimates, worst points, limits and margins, then the law of IBIAS, and the figures at each point with its supply, ITH and threshold. `python3 -m rinprim.sizing --doc doc/sizing.md` rewrites the generated block of the sizing note, and doc/sizing.md explains the design and the method. `make test` runs both checks below, so a changed design.yaml must come with a new table and note.
 
 | Target | Check |
 | --- | --- |
