@@ -731,7 +731,10 @@ def margin_text(verdict):
 
 
 def row_named(rows, name):
-    return next(row for row in rows if row.name == name)
+    for row in rows:
+        if row.name == name:
+            return row
+    raise DesignError(f"the limits have no row {name}")
 
 
 def report(design, rows, values):
@@ -827,8 +830,8 @@ def report(design, rows, values):
         f"lower, against {min(e['headroom'] - e['swing_1000'] for e in values) * 1e3:.0f} mV of headroom "
         f"below the baseline less a 1000 e- step.",
         f"- Supply current: {min(e['active_current'] for e in values) * 1e6:.3f} to "
-        f"{max(e['active_current'] for e in values) * 1e6:.3f} uA, both ITH branches counted; "
-        f"{max(e['train_supply'] for e in values) * 1e6:.3f} uA at most with the DOUT driver at the 1 MHz train.",
+        f"{max(e['active_current'] for e in values) * 1e6:.3f} uA with both ITH branches counted, and at most "
+        f"{max(e['train_supply'] for e in values) * 1e6:.3f} uA with the DOUT driver at the 1 MHz train.",
     ]
     return "\n".join(lines)
 

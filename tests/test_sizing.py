@@ -403,6 +403,12 @@ def test_current_outside_the_sweep_fails():
         table.at(("tt", 27), "preamp_input", 1.0)
 
 
+def test_limits_without_the_supply_row_fail(estimated):
+    design, rows, values = estimated
+    with pytest.raises(DesignError, match="the limits have no row active_current"):
+        sizing.report(design, [row for row in rows if row.name != "active_current"], values)
+
+
 def test_command_line_reports_a_bad_design(tmp_path, capsys):
     assert sizing.main(["--design", str(tmp_path / "none.yaml")]) == 1
     assert "no such design file" in capsys.readouterr().err

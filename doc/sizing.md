@@ -25,14 +25,9 @@ IBIAS is the sum of a constant and a PTAT current from the periphery, and every 
 
     IBIAS(T) = IBIAS(27 C) x ((1 - s) + s T / 300.15 K)
 
-We chose s = 1, a purely PTAT IBIAS, with IBIAS(27 C) = 20 nA. The datasheet will carry this table.
+We chose s = 1, a purely PTAT IBIAS, with IBIAS(27 C) = 20 nA. The law table of the generated block gives its factor and IBIAS at -20, 27 and 85 C, as the datasheet will need them.
 
-| Temperature | -20 C | 27 C | 85 C |
-| --- | --- | --- | --- |
-| Law factor | 0.8434 | 1.0000 | 1.1932 |
-| IBIAS | 16.87 nA | 20.00 nA | 23.86 nA |
-
-The reason is the amplifier poles. At a constant current gm/Id falls as 1/T in weak and moderate inversion, so the preamplifier and shaper slow down when hot, which adds to the compression of the 1000 e- pulse by MRfs at ff and cold. A PTAT current holds the preamplifier input's gm within 1.4 % from -20 to 85 C (`test_preamplifier_gm_against_a_second_simulation`). The MRfs replica is divided from IBIAS, so it follows the same law, and the separate MRfs bias setting of the previous step is gone. The script refuses a design that still names it.
+The reason is the amplifier poles. At a constant current gm/Id falls as 1/T in weak and moderate inversion, so the preamplifier and shaper slow down when hot, which adds to the compression of the 1000 e- pulse by MRfs at ff and cold. With a PTAT current the preamplifier input's gm is 5.80 uS at -20 C and 5.72 uS at 85 C at tt, from the finite-difference deck of `test_preamplifier_gm_against_a_second_simulation` in tests/test_sizing.py. The MRfs replica is divided from IBIAS, so it follows the same law, and the separate MRfs bias setting of commit 8e965cf is gone. The script refuses a design that still names it.
 
 The share was scanned at the committed currents with `python3 -m study.bias_law.scan ibias.ptat_share=0,0.25,0.5,0.75,1.0`:
 
@@ -44,7 +39,7 @@ The share was scanned at the committed currents with `python3 -m study.bias_law.
 | 0.75 | 116.9 to 187.8 ns | 136.6 uV/e- | 1.206 uA | 513 to 621 e- |
 | 1 | 120.9 to 182.0 ns | 136.6 uV/e- | 1.248 uA | 526 to 607 e- |
 
-A share of at least 0.75 is needed for 10 ns inside the window. The full share also gives the smallest threshold drift, and the supply it costs at 85 C fits, so we took it.
+Of the shares scanned, only 0.75 and 1 keep the peaking time 10 ns inside the window. The full share also gives the narrowest threshold range, and the supply it costs at 85 C fits, so we took it.
 
 ### Branch currents
 
@@ -66,7 +61,7 @@ The supply at 85 C is the price of the law. With the branch table of the previou
 | IBIAS reference | 20 nA |
 | PMOS load bias | 20 nA |
 
-The replica divider unit is the few-nanoampere current from which the MRfs and Mf replicas are divided, and it is counted on its own. Every branch but ITH is scaled by the law at each point, and ITH is counted twice at its corner's calibrated value.
+The replica divider unit is the few-nanoampere current from which the MRfs and Mf replicas are divided, and it is counted on its own. Every branch but ITH is scaled by the law at each point, and ITH is counted twice at its corner's calibrated value. The DOUT driver's mean of 50 nA at the 1 MHz train follows the law too, and it is counted in the train current only.
 
 The currents were chosen from scans with the PTAT share at 1 and the CR constant at 185 ns, made with `python3 -m study.bias_law.scan`:
 
@@ -85,7 +80,7 @@ A slower preamplifier moves the whole peaking range up, and a faster shaper move
 
 A counting chip's global threshold is calibrated with test pulses, so the script calibrates ITH once per process corner at 27 C. For tt, ss and ff it finds the ITH that puts the threshold of the nominal circuit, without mismatch, at the nominal 570 e-, through the followers' transfer from the device table and the peak-versus-charge curve of the pulse integration. It then holds that ITH at -20 and 85 C and prints the threshold in electrons at every point, so that the drift stays visible. ITH is 90.6 nA at tt, 72.7 nA at ss and 110.6 nA at ff.
 
-The threshold voltage is the difference of two weak-inversion gate-source voltages, n Ut ln(1 + ITH / I), and the followers' current I follows the law, so the threshold rises with temperature at a fixed ITH. At tt it moves from 527 e- at -20 C to 605 e- at 85 C, +0.74 e-/K. Over all nine points it lies between 526 and 607 e-, against 265 to 570 e- with one ITH for every corner.
+The threshold voltage is the difference of two weak-inversion gate-source voltages, n Ut ln(1 + ITH / I), and the followers' current I follows the law, so the threshold rises with temperature at a fixed ITH. At tt it moves from 527 e- at -20 C to 605 e- at 85 C, +0.74 e-/K. Over all nine points it lies between 526 and 607 e-, against 265 to 570 e- with the single ITH of commit 8e965cf.
 
 The threshold sigma is the follower pair and the comparator pair referred to OUT. Each follower's threshold mismatch reaches its source through its own gain, Md1 at its follower current plus the calibrated ITH and Md2 at the follower current, and the sum is referred to OUT through the gain of Md2 and to electrons through the slope of the peak-versus-charge curve at that point's threshold. The mismatch of the mirrors that copy ITH into Md1 is not counted, because their sizes are set in the discriminator step. The design row threshold_floor holds the threshold at every point at least five ENC and three threshold sigma of that point above zero.
 
@@ -98,7 +93,7 @@ Two constraints set MRfs and the shaper input together.
 - **Gate headroom.** The MRfs gate sits at the OUT replica less the replica diode's source-gate voltage. A weak-inversion sink under the diode needs four thermal voltages (0.1 V) to stay in saturation. A long MRfs needs a large source-gate voltage at its sub-nanoampere current. At w = 0.42, l = 16 the gate had to sit 0.11 V below VSS at ff, -20 C.
 - **Peaking spread.** A short, wide MRfs is in weak inversion and opens as exp(v / n Ut) with the OUT excursion v. A 1000 e- pulse of about 150 mV then cuts its own peak short, most at ff and cold. With constant currents the amplifier poles also moved with temperature, and the spread of the 1000 e- peaking time had to fit a ratio of 2.0 for the window and 1.73 for 10 ns to spare at both ends.
 
-The scans below were made in the previous step with constant currents, on tables characterised for each size. They were not committed.
+The scans below were made at commit 8e965cf with constant currents, on tables characterised for each size. They were not committed.
 
 | MRfs (um) | Shaper fingers | CR | 1000 e- peaking | Ratio | Least gain | Gate above VSS |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -210,6 +205,6 @@ The plan's CR-RC2 estimate, the charge gain times the peak factor of tau1, tau2 
 - 1000 e- peak at ss, 85 C: 136.6 mV against a threshold of 91.0 mV at OUT, which leaves +12.5 mV with a 33 mV rise, -9.5 mV with a 55 mV rise of the baseline reference at 1 MHz.
 - Nominal threshold 570 e- against five times the worst ENC plus three times the worst threshold sigma: 340 e-.
 - Mf at the 1 MHz train of 1000 e-: 160 pA, preamplifier output 161 to 228 mV lower, against 569 mV of headroom below the baseline less a 1000 e- step.
-- Supply current: 0.871 to 1.248 uA, both ITH branches counted; 1.308 uA at most with the DOUT driver at the 1 MHz train.
+- Supply current: 0.871 to 1.248 uA with both ITH branches counted, and at most 1.308 uA with the DOUT driver at the 1 MHz train.
 
 <!-- End of the generated block. -->
