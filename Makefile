@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CASES := $(sort $(wildcard tests/cases/*.yaml))
 MATCHED := tests/cases/pairs.yaml tests/cases/mirrors.yaml
-SOURCES := $(wildcard rinprim/*.py)
+SOURCES := $(wildcard rinprim/*.py rinprim/*/*.py)
 PACKAGES := gdstk==1.0.2 PyYAML klayout numpy scipy lcapy pytest
 
 .PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid device-data check-device-data check-sizing unit test clean
@@ -29,10 +29,10 @@ rebuild-cells:
 	@touch build/.cells
 
 sweep:
-	$(PYTHON) -m rinprim.sweep
+	$(PYTHON) -m rinprim.cells.sweep
 
 check-sweep:
-	$(PYTHON) -m rinprim.sweep --check
+	$(PYTHON) -m rinprim.cells.sweep --check
 
 # OWN CHECKS
 check-rings: cells
@@ -43,13 +43,13 @@ check-centroid: cells
 
 # CHANNEL SIZING
 device-data: build/.deps
-	$(PYTHON) -m rinprim.characterise
+	$(PYTHON) -m rinprim.channel.characterise
 
 check-device-data: build/.deps
-	$(PYTHON) -m rinprim.characterise --check
+	$(PYTHON) -m rinprim.channel.characterise --check
 
 check-sizing: build/.deps
-	$(PYTHON) -m rinprim.sizing --check-doc doc/sizing.md
+	$(PYTHON) -m rinprim.channel.sizing --check-doc doc/sizing.md
 
 # TESTS AND SIGN-OFF
 unit: cells

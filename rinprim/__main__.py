@@ -1,11 +1,11 @@
 import argparse
 import sys
 
-from . import params
-from .build import build
-from .cell import DrawError
-from .lef import LefError
-from .tech import KitError
+from .cells import params
+from .cells.build import build
+from .cells.cell import DrawError
+from .cells.lef import LefError
+from .cells.tech import KitError
 
 
 def main(argv=None):

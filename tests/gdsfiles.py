@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from rinprim import tech
+from rinprim.cells import tech
 
 
 def garbled(path):

@@ -1,6 +1,6 @@
 import pytest
 
-from rinprim import sizing
+from rinprim.channel import sizing
 from study.bias_law import scan
 
 

@@ -2,10 +2,10 @@ import subprocess
 
 import pytest
 
-from rinprim import build as builder
-from rinprim import lef
+from rinprim.cells import build as builder
+from rinprim.cells import lef
 from rinprim.__main__ import main
-from rinprim.lef import LefError
+from rinprim.cells.lef import LefError
 
 CASES = """\
 - cell: first

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import integrate, signal
 
-from rinprim import chain
+from rinprim.channel import chain
 
 CF, CPZ, CFS = 4e-15, 48e-15, 4e-15
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from rinprim import characterise
-from rinprim.characterise import ROOT, CharacteriseError
+from rinprim.channel import characterise
+from rinprim.channel.characterise import ROOT, CharacteriseError
 
 DATA = ROOT / characterise.TABLES
 CHARGE = 1.602176634e-19

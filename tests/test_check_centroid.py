@@ -5,9 +5,9 @@ import pytest
 
 from gdsfiles import UNREADABLE, bare, garbled, problems_of
 from gdsfiles import run as run_module
-from rinprim import tech
-from rinprim.build import draw as draw_cell
-from rinprim.cell import Box, Cell
+from rinprim.cells import tech
+from rinprim.cells.build import draw as draw_cell
+from rinprim.cells.cell import Box, Cell
 from rinprim.checks.centroid import centroid, check_file, check_layout
 
 

@@ -3,11 +3,11 @@ import pytest
 
 from gdsfiles import UNREADABLE, bare, garbled, problems_of
 from gdsfiles import run as run_module
-from rinprim import tech
-from rinprim.cell import Cell
+from rinprim.cells import tech
+from rinprim.cells.cell import Cell
 from rinprim.checks.rings import check_file
-from rinprim.devices import draw_mos
-from rinprim.rings import TAP_WIDTH, draw_ring
+from rinprim.cells.devices import draw_mos
+from rinprim.cells.rings import TAP_WIDTH, draw_ring
 
 
 def layer(name):

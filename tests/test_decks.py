@@ -4,10 +4,10 @@ import subprocess
 
 import pytest
 
-from rinprim import params
-from rinprim.build import draw
-from rinprim.netlist import subckt
-from rinprim.sweep import ROOT
+from rinprim.cells import params
+from rinprim.cells.build import draw
+from rinprim.cells.netlist import subckt
+from rinprim.cells.sweep import ROOT
 
 
 def sweep(family):

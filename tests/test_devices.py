@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from rinprim.build import draw
-from rinprim.netlist import subckt
+from rinprim.cells.build import draw
+from rinprim.cells.netlist import subckt
 
 
 def device(tmp_path, **values):

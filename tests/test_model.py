@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from rinprim import chain, model
-from rinprim.model import reference
+from rinprim.channel import chain, model
+from rinprim.channel.model import reference
 
 CHARGE = 1.602176634e-19
 CF, CPZ, CFS = 3.75e-15, 45e-15, 4e-15

@@ -2,10 +2,10 @@ from fractions import Fraction
 
 import pytest
 
-from rinprim.build import draw
-from rinprim.cell import DrawError
-from rinprim.netlist import subckt
-from rinprim.pairs import DUMMY, Member, column_nets, common_centroid, interdigitated, mirror_row
+from rinprim.cells.build import draw
+from rinprim.cells.cell import DrawError
+from rinprim.cells.netlist import subckt
+from rinprim.cells.pairs import DUMMY, Member, column_nets, common_centroid, interdigitated, mirror_row
 
 PAIR = {"A": Member("MA", "DA", "GA", 2), "B": Member("MB", "DB", "GB", 2)}
 

@@ -1,7 +1,7 @@
 import pytest
 import yaml
 
-from rinprim import params
+from rinprim.cells import params
 
 GOOD = """\
 - cell: small

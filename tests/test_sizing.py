@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 import yaml
 
-from rinprim import chain, characterise, sizing
-from rinprim.sizing import DesignError, Row, judge
+from rinprim.channel import chain, characterise, sizing
+from rinprim.channel.sizing import DesignError, Row, judge
 
 DESIGN = sizing.ROOT / sizing.DESIGN
 LIMITS = sizing.ROOT / sizing.LIMITS

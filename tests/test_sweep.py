@@ -1,7 +1,7 @@
 import shutil
 
-from rinprim import params, sweep
-from rinprim.sweep import ROOT
+from rinprim.cells import params, sweep
+from rinprim.cells.sweep import ROOT
 
 
 def test_generated_files_are_current():

@@ -1,6 +1,6 @@
 import pytest
 
-from rinprim import tech
+from rinprim.cells import tech
 
 
 def test_layers_come_from_the_kit():

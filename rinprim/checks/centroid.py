@@ -8,7 +8,7 @@ from itertools import combinations
 
 import klayout.db as db
 
-from .. import tech
+from ..cells import tech
 from . import gds
 from .rings import GROUND, SUPPLY
 

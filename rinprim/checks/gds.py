@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from ..cells import tech
 
 GDS_HEADER = b"\x00\x02"  # record type and data type of the HEADER record
 

@@ -4,7 +4,7 @@ import itertools
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from rinprim import model, sizing
+from rinprim.channel import model, sizing
 
 
 class NoLcapy:

@@ -29,7 +29,8 @@ make test   # make, the unit tests, the own layout checks, signoff run, and the 
 
 | Path | Contents |
 | --- | --- |
-| rinprim/ | The library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build, and the channel's device characterisation (characterise), sizing (sizing, chain) and lcapy model (model) |
+| rinprim/cells/ | The primitive library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build and the sweep |
+| rinprim/channel/ | The channel's design tools: device characterisation (characterise), sizing (sizing, chain) and the lcapy model (model) |
 | rinprim/checks/ | Own layout checks that read only the GDS |
 | channel/ | The channel's design values (design.yaml) and the device table measured from the kit (device_data/, generated) |
 | tests/cases/ | The sweep, one YAML file per primitive family |
@@ -89,11 +90,11 @@ After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.to
 channel/design.yaml holds the channel's starting design: device sizes and currents, the MIM plates, the CR constant, the temperature law of IBIAS, the branch currents and the nominal threshold in electrons. Two commands turn it into the figures that the schematic starts from:
 
 ```sh
-python3 -m rinprim.characterise    # device table at tt, ss, ff and -20, 27, 85 C into channel/device_data (make device-data)
-python3 -m rinprim.sizing          # every row of signoff/channel.limits.toml estimated at its worst corner point
+python3 -m rinprim.channel.characterise    # device table at tt, ss, ff and -20, 27, 85 C into channel/device_data (make device-data)
+python3 -m rinprim.channel.sizing          # every row of signoff/channel.limits.toml estimated at its worst corner point
 ```
 
-The characterisation runs one ngspice deck per process corner in build/characterise and rewrites the committed tables. The sizing script prints one table of rows, estimates, worst points, limits and margins, then the law of IBIAS, and the figures at each point with its supply, ITH and threshold. `python3 -m rinprim.sizing --doc doc/sizing.md` rewrites the generated block of the sizing note, and doc/sizing.md explains the design and the method. `make test` runs both checks below, so a changed design.yaml must come with a new table and note.
+The characterisation runs one ngspice deck per process corner in build/characterise and rewrites the committed tables. The sizing script prints one table of rows, estimates, worst points, limits and margins, then the law of IBIAS, and the figures at each point with its supply, ITH and threshold. `python3 -m rinprim.channel.sizing --doc doc/sizing.md` rewrites the generated block of the sizing note, and doc/sizing.md explains the design and the method. `make test` runs both checks below, so a changed design.yaml must come with a new table and note.
 
 | Target | Check |
 | --- | --- |

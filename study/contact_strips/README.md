@@ -5,7 +5,7 @@ The scan decides when a source or drain column gets a second cut column, and che
 We ran it on two commits, each in its own clean clone, with the case file copied over tests/cases/devices.yaml:
 
 ```sh
-python3 -m rinprim.sweep && make cells
+python3 -m rinprim.cells.sweep && make cells
 signoff run signoff/primitives.toml --only drc,lvs,pex,spec
 grep '^id_error_pct' build/signoff/primitives/spec/devices/ff/run.log | paste <(python3 -m rinprim list tests/cases/devices.yaml) -
 ```

@@ -3,7 +3,7 @@
 The scan finds where the mirror generator holds mirror_ratio (1 % at tt, ss and ff) outside the sweep. It holds 132 mirrors in mirrors.yaml: both device types, l = 0.5, 1 and 4 um, fingers of 0.42, 2, 5 and 10 um, and ratios of 1, 4, 8, 16 and 32 with the default two-finger reference, and twelve more at l = 0.5 um with an eight-finger reference. We ran it on commit 5bb20f6 in a copy of the project, with the case file copied over tests/cases/mirrors.yaml:
 
 ```sh
-python3 -m rinprim.sweep && make cells
+python3 -m rinprim.cells.sweep && make cells
 signoff run signoff/primitives.toml --only drc,lvs,pex,spec
 for corner in tt ss ff; do
   grep '^ratio_error_pct' build/signoff/primitives/spec/mirrors/$corner/run.log | awk '{print $3}' > $corner.txt
