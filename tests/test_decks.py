@@ -7,6 +7,7 @@ import pytest
 from rinprim.cells import params
 from rinprim.cells.build import draw
 from rinprim.cells.netlist import subckt
+from rinprim.cells.pairs import mirror_fingers
 from rinprim.cells.sweep import ROOT
 
 
@@ -85,17 +86,24 @@ def test_balanced_pairs_and_a_short_half_is_seen(project):
 
 
 # MIRRORS
-def test_exact_mirrors_and_a_short_output_is_seen(project):
-    # Seven fingers where the ratio of 4 asks for eight is 12.5 % low.
-    short = "rin_nfet_mirror_w1_l2_r4"
-    refinger(project, short, "MOUT1", 7)
-    outputs = [(values["cell"], index) for values in sweep("mirrors") for index in range(len(values["ratios"]))]
+# Seven fingers where the ratio of 4 asks for eight are 12.5 % low. An output
+# drawn with four fingers beside a ten-finger reference and given three reads
+# 3 / 10 against 4 / 10, 25 % low. A deck that swapped the two counts would
+# read 3 / 10 against 10 / 4, or 88 %.
+@pytest.mark.parametrize("short, instance, fingers, error", [
+    ("rin_nfet_mirror_w1_l2_r4", "MOUT1", 7, 12.5),
+    ("rin_pfet_mirror_w2_l1_ref10_f4", "MOUT1", 3, 25.0),
+])
+def test_exact_mirrors_and_a_short_output_is_seen(project, short, instance, fingers, error):
+    refinger(project, short, instance, fingers)
+    outputs = [(values["cell"], index) for values in sweep("mirrors")
+               for index in range(len(mirror_fingers(values)[1]))]
 
     run, figures = simulate(project, "mirrors", "ratio_error_pct")
     assert run.returncode == 1 and "row mirror_ratio, missed on the schematic" in run.stdout, run.stdout
     assert len(figures) == len(outputs)
     for (cell, index), figure in zip(outputs, figures):
-        if cell == short:
-            assert abs(figure - 12.5) < 0.01
+        if cell == short and index == int(instance[-1]) - 1:
+            assert abs(figure - error) < 0.01
         else:
             assert figure < 0.001, (cell, index)

@@ -5,7 +5,8 @@ import pytest
 from rinprim.cells.build import draw
 from rinprim.cells.cell import DrawError
 from rinprim.cells.netlist import subckt
-from rinprim.cells.pairs import DUMMY, Member, column_nets, common_centroid, interdigitated, mirror_row
+from rinprim.cells.pairs import (DUMMY, Member, column_nets, common_centroid, interdigitated, mirror_fingers,
+                                 mirror_row, smallest_reference)
 
 PAIR = {"A": Member("MA", "DA", "GA", 2), "B": Member("MB", "DB", "GB", 2)}
 
@@ -110,10 +111,50 @@ def test_mirror_units_are_spread(counts):
         assert abs(Fraction(sum(places), len(places)) - Fraction(half - 1, 2)) <= 1
 
 
-def test_mirror_with_no_symmetric_row_is_refused():
-    with pytest.raises(DrawError, match="no symmetric row holds devices of 2, 2, 2 fingers; a reference of four"):
-        mirror_row({"A": 2, "B": 2, "C": 2})
-    assert mirror_row({"A": 4, "B": 4, "C": 4}) == "AABBCCCCBBAA"
+# A set with no symmetric row is refused with the fewest fingers of the same
+# ratios that have one, and that set draws.
+@pytest.mark.parametrize("counts, drawn", [
+    ({"A": 2, "B": 2, "C": 2}, (4, 4, 4)),
+    ({"A": 3, "B": 3, "C": 3}, (4, 4, 4)),
+    ({"A": 10, "B": 4, "C": 1}, (20, 8, 2)),
+    ({"A": 1}, (2,)),
+    ({"A": 3, "B": 6}, (2, 4)),
+])
+def test_mirror_with_no_symmetric_row_is_refused(counts, drawn):
+    sizes = ", ".join(map(str, counts.values()))
+    named = ", ".join(map(str, drawn))
+    with pytest.raises(DrawError, match=f"no symmetric row holds devices of {sizes} fingers; {named} fingers draw"):
+        mirror_row(counts)
+    row = mirror_row(dict(zip(counts, drawn)))
+    assert row == row[::-1] and [row.count(letter) for letter in counts] == list(drawn)
+
+
+# The row rule by hand. A device of one finger has no place in a symmetric
+# row, so no reference of one finger draws. For 1:1, a reference of two gives
+# three devices of one unit, of which only one may be odd, and moving one
+# device to the ends leaves two. A reference of three leaves the reference
+# with an odd finger count, which only the ends can take, and then it has one
+# unit, with both outputs at three fingers. Four gives two units each, all
+# even. The same holds for 1:1:2, where the fourth device is even throughout.
+@pytest.mark.parametrize("ratios", [(1, 1), (1, 1, 2)])
+def test_ratio_cases_take_the_smallest_reference_that_draws(ratios):
+    assert smallest_reference(ratios) == 4
+    assert mirror_fingers({"ratios": ratios, "reference": None}) == (4, tuple(4 * ratio for ratio in ratios))
+    for reference in (1, 2, 3):
+        with pytest.raises(DrawError, match="no symmetric row"):
+            mirror_row({"A": reference, **{f"OUT{index}": ratio * reference for index, ratio in enumerate(ratios)}})
+
+
+# The sweep's mirrors that give no reference keep the two fingers that they
+# were drawn with before the reference was chosen.
+@pytest.mark.parametrize("ratios", [(1,), (2,), (4,), (1, 2), (32,)])
+def test_swept_ratios_keep_a_reference_of_two(ratios):
+    assert smallest_reference(ratios) == 2
+
+
+def test_given_forms_are_kept():
+    assert mirror_fingers({"ratios": (1, 3), "reference": 6}) == (6, (6, 18))
+    assert mirror_fingers({"ratios": None, "reference": 10, "outputs": (4, 1)}) == (10, (4, 1))
 
 
 # COLUMN NETS
@@ -160,6 +201,18 @@ def test_pair_netlist_lists_each_device_once():
     assert "XMA DA GA S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 mult=4 m=4" in text
     assert "XMB DB GB S VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 mult=4 m=4" in text
     assert text.count("\nX") == 2
+
+
+def test_outputs_smaller_than_the_reference():
+    cell = mirror(reference=20, ratios=None, outputs=(8, 2))
+    assert [(device.name, device.nf) for device in cell.devices] == [("MREF", 20), ("MOUT1", 8), ("MOUT2", 2)]
+    text = subckt(cell)
+    assert "XMOUT2 OUT2 REF S VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 mult=2 m=2" in text
+
+
+def test_outputs_with_no_symmetric_row_are_refused():
+    with pytest.raises(DrawError, match="dut: no symmetric row holds devices of 10, 4, 1 fingers; 20, 8, 2"):
+        mirror(reference=10, ratios=None, outputs=(4, 1))
 
 
 def test_mirror_netlist_ties_the_reference_as_a_diode():

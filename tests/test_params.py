@@ -94,13 +94,16 @@ def test_missing_file(tmp_path):
 # PAIRS AND MIRRORS
 PAIR = {"cell": "p", "device": "nfet", "pattern": "interdigitated", "w": 1, "l": 1, "fingers": 2}
 MIRROR = {"cell": "m", "device": "pfet", "w": 1, "l": 2, "ratios": [1, 2]}
+FINGERED = {"cell": "m", "device": "nfet", "w": 2, "l": 2, "reference": 10, "outputs": [4, 2]}
 
 
 def test_pair_and_mirror_defaults(tmp_path):
     pair, = params.load(write(tmp_path, yaml.safe_dump([PAIR]), "pairs.yaml"))
     assert (pair["fingers"], pair["pattern"]) == (2, "interdigitated")
     mirror, = params.load(write(tmp_path, yaml.safe_dump([MIRROR]), "mirrors.yaml"))
-    assert (mirror["reference"], mirror["ratios"]) == (2, (1, 2))
+    assert (mirror["reference"], mirror["ratios"], mirror["outputs"]) == (None, (1, 2), None)
+    mirror, = params.load(write(tmp_path, yaml.safe_dump([dict(FINGERED)]), "mirrors.yaml"))
+    assert (mirror["reference"], mirror["ratios"], mirror["outputs"]) == (10, None, (4, 2))
 
 
 @pytest.mark.parametrize("key, value, words", [
@@ -130,3 +133,26 @@ def test_bad_ratios(tmp_path, value, words):
 def test_missing_ratios(tmp_path):
     entry = {key: value for key, value in MIRROR.items() if key != "ratios"}
     assert "cell m: key ratios: missing" in problem(tmp_path, yaml.safe_dump([entry]), "mirrors.yaml")
+
+
+@pytest.mark.parametrize("value, words", [
+    ([], "not a list"),
+    ([4, 0], "finger count 0"),
+    ([4, 2.5], "finger count 2.5"),
+    ([False], "finger count False"),
+    ([1] * 8, "8 outputs, at most 7"),
+])
+def test_bad_outputs(tmp_path, value, words):
+    message = problem(tmp_path, yaml.safe_dump([dict(FINGERED, outputs=value)]), "mirrors.yaml")
+    assert "cell m: key outputs:" in message and words in message
+
+
+def test_outputs_need_their_reference(tmp_path):
+    entry = {key: value for key, value in FINGERED.items() if key != "reference"}
+    assert "cell m: key reference: missing" in problem(tmp_path, yaml.safe_dump([entry]), "mirrors.yaml")
+
+
+def test_one_form_of_mirror(tmp_path):
+    entry = dict(FINGERED, ratios=[1, 2])
+    assert "cell m: key outputs: give ratios or outputs, not both" in problem(tmp_path, yaml.safe_dump([entry]),
+                                                                               "mirrors.yaml")

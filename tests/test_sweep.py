@@ -1,6 +1,7 @@
 import shutil
 
 from rinprim.cells import params, sweep
+from rinprim.cells.pairs import mirror_fingers
 from rinprim.cells.sweep import ROOT
 
 
@@ -42,7 +43,7 @@ def test_every_swept_pair_and_mirror_output_is_in_its_deck():
     mirrors = (ROOT / "benches/mirrors.sp").read_text()
     cells = params.load(ROOT / "tests/cases/mirrors.yaml")
     assert len(cells) >= 4
-    assert mirrors.count('echo "ratio_error_pct = ') == sum(len(values["ratios"]) for values in cells)
+    assert mirrors.count('echo "ratio_error_pct = ') == sum(len(mirror_fingers(values)[1]) for values in cells)
 
 
 def test_pair_halves_share_their_bias():
@@ -56,4 +57,12 @@ def test_mirror_outputs_sit_at_the_reference_voltage():
                                                  "family": "mirrors"})])
     assert "Vref1 gp ref1 0" in deck and "Vout1_1 gp out1_1 0" in deck and "Vout1_2 gp out1_2 0" in deck
     assert "Xcell1 ref1 out1_1 out1_2 sp sp three" in deck
-    assert "let error_out1_2 = 100 * abs(i(Vout1_2) / (2 * i(Vref1)) - 1)" in deck
+    assert "let error_out1_2 = 100 * abs(2 * i(Vout1_2) / (4 * i(Vref1)) - 1)" in deck
+
+
+def test_mirror_outputs_are_held_against_their_own_fingers():
+    deck = sweep.mirrors_deck([("mirrors.yaml", {"cell": "bias", "device": "nfet", "reference": 20,
+                                                 "outputs": (8, 2), "family": "mirrors"})])
+    assert "Xcell1 ref1 out1_1 out1_2 0 0 bias" in deck
+    assert "let error_out1_1 = 100 * abs(20 * i(Vout1_1) / (8 * i(Vref1)) - 1)" in deck
+    assert "let error_out1_2 = 100 * abs(20 * i(Vout1_2) / (2 * i(Vref1)) - 1)" in deck

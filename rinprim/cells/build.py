@@ -7,7 +7,7 @@ from .cell import Cell
 from .devices import draw_mos
 from .lef import write_lefs
 from .netlist import subckt
-from .pairs import draw_mirror, draw_pair
+from .pairs import draw_mirror, draw_pair, mirror_fingers
 from .rings import draw_ring
 
 BODY = {"nfet": ("ptap", "VSS"), "pfet": ("nwell", "VDD")}
@@ -23,7 +23,7 @@ def draw(values):
     elif values["family"] == "pairs":
         draw_pair(cell, kind, values["w"], values["l"], values["fingers"], values["pattern"], body)
     else:
-        draw_mirror(cell, kind, values["w"], values["l"], values["reference"], values["ratios"], body)
+        draw_mirror(cell, kind, values["w"], values["l"], *mirror_fingers(values), body)
     draw_ring(cell, ring, body)
     return cell
 

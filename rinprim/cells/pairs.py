@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from fractions import Fraction
 
@@ -43,8 +44,8 @@ def common_centroid(fingers):
 PATTERNS = {"interdigitated": interdigitated, "common_centroid": common_centroid}
 
 
-def mirror_row(counts):
-    """One row that is its own mirror image, for devices of the given finger counts.
+def symmetric_row(counts):
+    """One row that is its own mirror image, for devices of the given finger counts, or None.
 
     Fingers pair up around a drain column, so a row is a run of two-finger units
     with, where needed, one finger of a single device at each end. A row reads the
@@ -72,8 +73,41 @@ def mirror_row(counts):
         middle = odd[0] * 2 if odd else ""
         side = "".join(left)
         return (ends or "") + side + middle + side[::-1] + (ends or "")
+    return None
+
+
+def mirror_row(counts):
+    """The symmetric row of the given finger counts.
+
+    A set that has none is refused with the smallest set of the same ratios
+    that has one. Four times any set has one, because every device then has an
+    even number of units.
+    """
+    row = symmetric_row(counts)
+    if row:
+        return row
     sizes = ", ".join(str(count) for count in counts.values())
-    raise DrawError(f"no symmetric row holds devices of {sizes} fingers; a reference of four fingers draws any ratios")
+    least = {letter: count // math.gcd(*counts.values()) for letter, count in counts.items()}
+    scaled = next(factor for factor in (1, 2, 3, 4)
+                  if symmetric_row({letter: factor * count for letter, count in least.items()}))
+    drawn = ", ".join(str(scaled * count) for count in least.values())
+    raise DrawError(f"no symmetric row holds devices of {sizes} fingers; {drawn} fingers draw the same ratios")
+
+
+def smallest_reference(ratios):
+    """Fewest reference fingers that draw the ratios in one symmetric row."""
+    for reference in range(1, 5):
+        counts = {"A": reference, **{f"OUT{index}": ratio * reference for index, ratio in enumerate(ratios)}}
+        if symmetric_row(counts):
+            return reference
+
+
+def mirror_fingers(values):
+    """Finger counts of a mirror's reference and of each output."""
+    if values.get("outputs"):
+        return values["reference"], tuple(values["outputs"])
+    reference = values.get("reference") or smallest_reference(values["ratios"])
+    return reference, tuple(ratio * reference for ratio in values["ratios"])
 
 
 # COLUMN NETS
@@ -306,13 +340,16 @@ def draw_pair(cell, kind, w, l, fingers, pattern, body):
                  ["GA", "GB", "DA", "DB"], ["DA", "GA"], ["DB", "GB"], body)
 
 
-def draw_mirror(cell, kind, w, l, reference, ratios, body):
+def draw_mirror(cell, kind, w, l, reference, outputs, body):
     letters = "ABCDEFGH"
-    if len(ratios) >= len(letters):
+    if len(outputs) >= len(letters):
         raise DrawError(f"{cell.name}: at most {len(letters) - 1} outputs")
     members = {"A": Member("MREF", "REF", "REF", reference)}
-    for index, ratio in enumerate(ratios, 1):
-        members[letters[index]] = Member(f"MOUT{index}", f"OUT{index}", "REF", ratio * reference)
-    row = mirror_row({letter: member.fingers for letter, member in members.items()})
+    for index, fingers in enumerate(outputs, 1):
+        members[letters[index]] = Member(f"MOUT{index}", f"OUT{index}", "REF", fingers)
+    try:
+        row = mirror_row({letter: member.fingers for letter, member in members.items()})
+    except DrawError as error:
+        raise DrawError(f"{cell.name}: {error}") from None
     buses = [member.drain for member in members.values()]
     draw_matched(cell, kind, w, l, [row], members, buses, [], [], body)

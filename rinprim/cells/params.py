@@ -64,17 +64,20 @@ class Flag:
 
 
 @dataclass(frozen=True)
-class Ratios:
+class Outputs:
+    """One whole number of at least 1 for each mirror output."""
+
+    noun: str
     most: int = 7
 
     def parse(self, value):
         if not isinstance(value, list) or not value:
-            return None, f"{value!r} is not a list of whole-number ratios"
+            return None, f"{value!r} is not a list of whole-number {self.noun}s"
         if len(value) > self.most:
             return None, f"{len(value)} outputs, at most {self.most}"
-        for ratio in value:
-            if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
-                return None, f"ratio {ratio!r} is not a whole number of at least 1"
+        for item in value:
+            if isinstance(item, bool) or not isinstance(item, int) or item < 1:
+                return None, f"{self.noun} {item!r} is not a whole number of at least 1"
         return tuple(value), None
 
 
@@ -100,10 +103,25 @@ FAMILIES = {
         "device": (Choice(("nfet", "pfet")), REQUIRED),
         "w": (Length("diff/tap.2"), REQUIRED),
         "l": (Length("poly.1b"), REQUIRED),
-        "reference": (Count(1), 2),
-        "ratios": (Ratios(), REQUIRED),
+        "reference": (Count(1), None),
+        "ratios": (Outputs("ratio"), None),
+        "outputs": (Outputs("finger count"), None),
     },
 }
+
+
+def mirror_form(values):
+    """A mirror gives ratios, with or without its reference, or the fingers of every device."""
+    if values["ratios"] and values["outputs"]:
+        return "outputs", "give ratios or outputs, not both"
+    if values["outputs"] and values["reference"] is None:
+        return "reference", "missing; outputs give finger counts, so the reference needs its own"
+    if not values["ratios"] and not values["outputs"]:
+        return "ratios", "missing (or give the reference and the outputs in fingers)"
+    return None
+
+
+FORMS = {"mirrors": mirror_form}
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -157,5 +175,8 @@ def load(path):
             if problem:
                 raise ParamError(path, name, key, problem)
             values[key] = value
+        form = FORMS.get(family)
+        if form and form(values):
+            raise ParamError(path, name, *form(values))
         sets.append(values)
     return sets

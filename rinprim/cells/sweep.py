@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import params
 from .devices import MODELS
+from .pairs import mirror_fingers
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = "tests/cases"
@@ -92,20 +93,22 @@ def pairs_deck(sets):
 def mirrors_deck(sets):
     def instance(index, values):
         bias, source = ("gn", "0") if values["device"] == "nfet" else ("gp", "sp")
-        outputs = [f"out{index}_{output}" for output in range(1, len(values["ratios"]) + 1)]
+        reference, fingers = mirror_fingers(values)
+        outputs = [f"out{index}_{output}" for output in range(1, len(fingers) + 1)]
         lines = [f"Vref{index} {bias} ref{index} 0"] + [f"V{node} {bias} {node} 0" for node in outputs]
         lines.append(f"Xcell{index} ref{index} {' '.join(outputs)} {source} {source} {values['cell']}")
         measures = []
-        for node, ratio in zip(outputs, values["ratios"]):
+        for node, count in zip(outputs, fingers):
             measures += [
-                f"let error_{node} = 100 * abs(i(V{node}) / ({ratio} * i(Vref{index})) - 1)",
+                f"let error_{node} = 100 * abs({reference} * i(V{node}) / ({count} * i(Vref{index})) - 1)",
                 f'echo "ratio_error_pct = $&error_{node}"',
             ]
         return lines, measures
 
     notes = [
         "Vref holds the reference's gate and drain at Vgs = 1.0 V, which sets the",
-        "reference current, and each output is held at the same voltage.",
+        "reference current, and each output is held at the same voltage. Each output",
+        "is held against its own fingers over the reference's.",
     ]
     bias = [".param vgs=1.0", "", "* BIAS", "Vgn gn 0 {vgs}", "Vsp sp 0 {vdd}", "Vgp gp 0 {vdd-vgs}"]
     return deck("mirrors", "Current mirrors after extraction, output current against the drawn ratio", notes,

@@ -44,3 +44,25 @@
   l: 1
   reference: 4
   ratios: [1, 3]
+- cell: rin_nfet_mirror_w2_l2_ref20_f8_2
+  device: nfet
+  w: 2
+  l: 2
+  reference: 20
+  outputs: [8, 2]
+- cell: rin_pfet_mirror_w2_l1_ref10_f4
+  device: pfet
+  w: 2
+  l: 1
+  reference: 10
+  outputs: [4]
+- cell: rin_pfet_mirror_w3_l0p8_r1_1
+  device: pfet
+  w: 3
+  l: 0.8
+  ratios: [1, 1]
+- cell: rin_nfet_mirror_w2p5_l1_r1_1_2
+  device: nfet
+  w: 2.5
+  l: 1
+  ratios: [1, 1, 2]
