@@ -145,18 +145,23 @@ def first_differing(before, after):
     return len(only_before), only_before[0], only_after[0]
 
 
-def compare_gds(before_path, after_path):
-    problems = []
-    shapes = {}
+def read_both(read, before_path, after_path):
+    """Both sides read, or the problems of the sides that cannot be."""
+    problems, values = [], []
     for side, path in (("before", before_path), ("after", after_path)):
         try:
-            shapes[side] = gds_shapes(path)
+            values.append(read(path))
         except CompareError as error:
             problems.append(f"{side}: {error}")
+    return values, problems
+
+
+def compare_gds(before_path, after_path):
+    shapes, problems = read_both(gds_shapes, before_path, after_path)
     if problems:
         return problems
 
-    before, after = shapes["before"], shapes["after"]
+    before, after = shapes
     if before.top != after.top:
         problems.append(f"top cell {before.top} before, {after.top} after")
 
@@ -213,17 +218,11 @@ def mismatch(first, second):
 
 
 def compare_text(before_path, after_path):
-    problems = []
-    lines = {}
-    for side, path in (("before", before_path), ("after", after_path)):
-        try:
-            lines[side] = read_lines(path)
-        except CompareError as error:
-            problems.append(f"{side}: {error}")
+    lines, problems = read_both(read_lines, before_path, after_path)
     if problems:
         return problems
 
-    before, after = lines["before"], lines["after"]
+    before, after = lines
     if before == after:
         return []
     index = mismatch(before, after)

@@ -70,9 +70,16 @@ Pairs and mirrors are swept in tests/cases/pairs.yaml and tests/cases/mirrors.ya
   device: pfet
   w: 1
   l: 2
-  reference: 2               # fingers of the diode-connected reference, default 2
   ratios: [1, 2]             # one output per ratio, each ratio times the reference's fingers
+- cell: rin_nfet_mirror_w2_l2_ref20_f8_2
+  device: nfet
+  w: 2
+  l: 2
+  reference: 20              # fingers of the diode-connected reference
+  outputs: [8, 2]            # fingers of each output, instead of ratios
 ```
+
+A mirror given as ratios may name its reference's fingers. Without one it takes the smallest reference that draws the ratios in one symmetric row, and doc/primitives.md gives the rule. A set of fingers that no symmetric row holds is refused with a message that names one that does.
 
 A missing or unknown key, a length off the 5 nm grid or below its rule, and YAML that cannot be read stop the build with one message that names the file, the cell, the key and the rule. Every file is checked before anything is drawn. The views are placed only when every cell of the build has all three, so a cell that fails to draw or to get its LEF leaves every earlier output as it was. The Magic run that writes the LEFs times out after 60 s plus 10 s per cell.
 

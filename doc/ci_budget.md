@@ -7,19 +7,19 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 | Part | ngspice | DRC | LVS | Wall time |
 | --- | --- | --- | --- | --- |
 | `make deps` (packages already present) | 0 | 0 | 0 | 1.6 s |
-| `make cells` (20 devices, 8 pairs and 9 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.2 s |
-| `make unit` (pytest, with the three family decks on every schematic through `signoff sim`, four hand decks of the device table, the preamplifier gm deck, and three runs of the sizing script) | 8 | 0 | 0 | 23.7 s |
+| `make cells` (20 devices, 8 pairs and 13 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.4 s |
+| `make unit` (pytest, with the family decks on every schematic through `signoff sim`, the mirrors deck twice, four hand decks of the device table, the preamplifier gm deck, and three runs of the sizing script) | 9 | 0 | 0 | 24.4 s |
 | `make check-sweep` | 0 | 0 | 0 | 0.2 s |
 | `make check-rings` | 0 | 0 | 0 | 0.8 s |
-| `make check-centroid` | 0 | 0 | 0 | 0.6 s |
+| `make check-centroid` | 0 | 0 | 0 | 0.7 s |
 | `make check-device-data` (one deck per process corner) | 3 | 0 | 0 | 2.6 s |
-| `make check-sizing` | 0 | 0 | 0 | 4.1 s |
-| `signoff run signoff/primitives.toml` | 9 | 74 | 37 | 24.8 s |
-| Whole `.ci/run` | 20 | 74 | 37 | 61.8 s |
+| `make check-sizing` | 0 | 0 | 0 | 4.3 s |
+| `signoff run signoff/primitives.toml` | 9 | 82 | 41 | 29.7 s |
+| Whole `.ci/run` | 21 | 82 | 41 | 62.7 s |
 
-The signoff run holds DRC in Magic and in KLayout for each of the 37 cells, one LVS and one RC extraction per cell, the devices, pairs and mirrors decks at tt, ss and ff (one ngspice process each), and two planted faults. The faults guard_ring_gap and pair_off_centroid each rebuild the cells and run their check once on a clean copy and once on a faulty one.
+The signoff run holds DRC in Magic and in KLayout for each of the 41 cells, one LVS and one RC extraction per cell, the devices, pairs and mirrors decks at tt, ss and ff (one ngspice process each), and two planted faults. The faults guard_ring_gap and pair_off_centroid each rebuild the cells and run their check once on a clean copy and once on a faulty one.
 
-The whole run is `time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit a3f1022, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, `make cells` as `make rebuild-cells`. The Python packages were already installed; on a fresh machine pip adds lcapy, SciPy and SymPy, which took about 40 s on an earlier run. The repair of the sizing added one ngspice deck (the preamplifier's gm at -20 and 85 C) and the tests of the scan in study/bias_law, which run the sizing script twice. Every part ran faster than at commit 1b36f08, where the whole run took 122.8 s and the signoff run 55.3 s, although it judged the same items. We did not measure the machine's other load on either day, so the two tables compare only within themselves.
+The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 06315e9, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, `make cells` as `make rebuild-cells` and `make deps` with its stamp removed. The Python packages were already installed. On a fresh machine pip adds lcapy, SciPy and SymPy, which took about 40 s on an earlier run. Against commit a3f1022 (61.8 s for the whole run, 24.8 s for the signoff run), the four new mirrors added four DRC pairs, four LVS and extraction runs, and a second run of the mirrors deck in the unit tests with a short output planted in a finger-form mirror. The split of the package into subpackages was not timed on its own. The signoff run took 4.9 s longer, which is more than four small cells explain. We did not measure the machine's other load, so the two tables compare only within themselves.
 
 The characterisation decks load only the kit's continuous transistor and capacitor models, about 0.2 s a process, where the combined library with its legacy models takes about 12 s.
 

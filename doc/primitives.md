@@ -81,16 +81,42 @@ A pair or mirror is drawn as rows of fingers on one diffusion, with a dummy fing
 
 - **Interdigitated pair.** One row of ABBA, repeated once for every two fingers per device. Each ABBA group has both centroids at its middle.
 - **Common-centroid pair.** Two rows, the first starting ABBA and the second the same row with A and B exchanged (BAAB), each row holding half the fingers of each device. Every slot then holds one finger of each device over the two rows, and each device has the same number of fingers in each row, so both centroids fall on the middle of the cell in x and in y. The second row is drawn mirrored above the first, and the two sets of met2 buses meet between the rows. The second row's buses are in the first row's order with A and B exchanged, so both drains have the same neighbours. A met1 joiner beyond the row ends ties each net's two buses, DA and GA on the left and DB and GB on the right. The two source buses are tied on both sides.
-- **Mirror.** One row holding the diode-connected reference (REF, its drain and every gate) and each output as ratio times the reference's fingers. The row reads the same from both ends, so every device's centroid sits at the middle of the row. Within each half, every device's units are spread evenly, so a reference of several units sees the same mean source drop as its outputs. Fingers pair up around drain columns, so a row is a run of two-finger units with, where needed, one finger of a single device at each end, and such a row is symmetric only when at most one device has an odd number of units. The generator tries the rows with no end fingers first, then each device at the ends. A set that has no symmetric row, such as a two-finger reference with two outputs of ratio 1, is refused with a message. A reference of four fingers draws any set of ratios.
+- **Mirror.** One row holding the diode-connected reference (REF, its drain and every gate) and its outputs. The row reads the same from both ends, so every device's centroid sits at the middle of the row. Within each half, every device's units are spread evenly, so a reference of several units sees the same mean source drop as its outputs.
 
-| Reference fingers, ratios | Row (A reference, B, C outputs) |
+A mirror is given in one of two forms. With `ratios`, each output has that whole multiple of the reference's fingers, and `reference` may give the reference's fingers. With `outputs`, each output gives its own finger count and `reference` must give the reference's, so an output may have fewer fingers than the reference. A branch of the bias tree at 10 to 4 to 1, for example, is drawn as 20, 8 and 2 fingers.
+
+```yaml
+- cell: rin_nfet_mirror_w2_l2_ref20_f8_2
+  device: nfet
+  w: 2
+  l: 2
+  reference: 20       # fingers of the diode-connected reference
+  outputs: [8, 2]     # fingers of each output
+- cell: rin_pfet_mirror_w3_l0p8_r1_1
+  device: pfet
+  w: 3
+  l: 0.8
+  ratios: [1, 1]      # the reference is chosen, 4 fingers here
+```
+
+The row follows one rule. Fingers pair up around drain columns, so a row is a run of two-finger units with, where needed, one finger of a single device at each end. Such a row is symmetric only when at most one device has an odd number of units. A device of one finger therefore never fits, and a device of an odd count fits only at the ends. The generator tries the rows with no end fingers first, then each device at the ends.
+
+A mirror given as ratios without a reference takes the smallest reference that draws the ratios by this rule. A reference of one finger never draws, and two draws every ratio set of the sweep that was drawn before the reference was chosen. For ratios 1 and 1, two fingers each leave three devices of one unit, and moving one of them to the ends still leaves two odd devices. Three fingers leave the reference with an odd count that only the ends can take, and the two outputs still have three fingers each. Four fingers give every device two units, so four is taken. Ratios 1, 1 and 2 take four for the same reason, because the fourth device is even at every size. Four fingers draw any set of ratios.
+
+A set that has no symmetric row, given as fingers or as a reference with ratios, is refused with a message that names the smallest set of the same ratios that has one. A reference of 10 fingers with outputs of 4 and 1, for example, is refused, and the message names 20, 8 and 2.
+
+| Reference fingers, outputs | Row (A reference, B, C, D outputs) |
 | --- | --- |
-| 2, 1 | ABBA |
-| 2, 2 | BBAABB |
-| 2, 4 | BBBBAABBBB |
-| 2, 1 and 2 | ACCBBCCA |
-| 4, 1 and 3 | CCAABBCCCCCCCCBBAACC |
-| 8, 4 | BBBBAABBBBBBBBAABBBBBBBBAABBBBBBBBAABBBB |
+| 2, 2 | ABBA |
+| 2, 4 | BBAABB |
+| 2, 8 | BBBBAABBBB |
+| 2, 2 and 4 | ACCBBCCA |
+| 4, 4 and 4 | AABBCCCCBBAA |
+| 4, 4 and 12 | CCAABBCCCCCCCCBBAACC |
+| 4, 4, 4 and 8 | DDAABBCCDDDDCCBBAADD |
+| 8, 32 | BBBBAABBBBBBBBAABBBBBBBBAABBBBBBBBAABBBB |
+| 10, 4 | AABBAAAAAABBAA |
+| 20, 8 and 2 | AABBAAAAAABBAACCAABBAAAAAABBAA |
 
 | Port | Pair | Mirror |
 | --- | --- | --- |
@@ -107,7 +133,7 @@ The netlist gives each device once with its total fingers, in the finger form of
 
 ### Results
 
-pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the drawn ratio times the reference current, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit fb0e212, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults.
+pairs.imbalance_pct is the absolute difference of the two halves' drain currents over their mean, both at Vgs = 1.0 V and Vds = 1.65 V (magnitudes for the pfet), and its limit is 0.5 %. mirrors.ratio_error_pct is the absolute error of each output current against the reference current times the output's fingers over the reference's, with the reference's gate and drain held at Vgs = 1.0 V and each output at the same voltage, and its limit is 1 %. Both are taken on the extracted cells (parasitics "rc"). The figures below come from `signoff run signoff/primitives.toml` at commit 06315e9, run by .ci/run on a clean clone held to two cores. The same run passed drc in Magic and KLayout, lvs, pex, lef and original for every cell, and caught both planted faults. The 37 cells that were swept before commit 06315e9 gave the same figures at commit fb0e212.
 
 | Pair | tt (%) | ss (%) | ff (%) |
 | --- | --- | --- | --- |
@@ -135,8 +161,16 @@ pairs.imbalance_pct is the absolute difference of the two halves' drain currents
 | rin_nfet_mirror_w2_l0p5_r32, OUT1 | 0.5045 | 0.3544 | 0.6529 |
 | rin_pfet_mirror_w1_l1_ref4_r1_3, OUT1 | 0.0009 | 0.0005 | 0.0015 |
 | rin_pfet_mirror_w1_l1_ref4_r1_3, OUT2 | 0.0192 | 0.0103 | 0.0313 |
+| rin_nfet_mirror_w2_l2_ref20_f8_2, OUT1 | 0.0095 | 0.0080 | 0.0110 |
+| rin_nfet_mirror_w2_l2_ref20_f8_2, OUT2 | 0.1089 | 0.0913 | 0.1272 |
+| rin_pfet_mirror_w2_l1_ref10_f4, OUT1 | 0.0154 | 0.0073 | 0.0284 |
+| rin_pfet_mirror_w3_l0p8_r1_1, OUT1 | 0.0187 | 0.0085 | 0.0358 |
+| rin_pfet_mirror_w3_l0p8_r1_1, OUT2 | 0.0159 | 0.0072 | 0.0304 |
+| rin_nfet_mirror_w2p5_l1_r1_1_2, OUT1 | 0.0152 | 0.0121 | 0.0183 |
+| rin_nfet_mirror_w2p5_l1_r1_1_2, OUT2 | 0.0353 | 0.0282 | 0.0426 |
+| rin_nfet_mirror_w2p5_l1_r1_1_2, OUT3 | 0.0854 | 0.0682 | 0.1028 |
 
-Both rows hold, 0.013 % against 0.5 % and 0.65 % against 1 % at worst. The worst mirror is the largest of the sweep, ratio 32 with 2 um nfet fingers at l = 0.5 um (132 um of finger width, about 2.5 mA at ff), and the scan in study/mirror_ratio shows where larger mirrors stop holding the row. The other mirrors stay under 0.07 %. Magic's extraction is deterministic, so these figures hold only the drawing's systematic error, which comes from its parasitic resistances between the labels and the fingers. Random mismatch is not part of either row (design review P3). The decks themselves are tested on the schematics in tests/test_decks.py, where a half of three fingers against four reads 28.57 % and an output of seven fingers where the ratio asks for eight reads 12.5 %, the values worked out from the finger counts.
+Both rows hold, 0.013 % against 0.5 % and 0.65 % against 1 % at worst. The worst mirror is the largest of the sweep, ratio 32 with 2 um nfet fingers at l = 0.5 um (132 um of finger width, about 2.5 mA at ff), and the scan in study/mirror_ratio shows where larger mirrors stop holding the row. The other mirrors stay under 0.13 %. Of the four mirrors added with the finger form, the largest error is that of the smallest output, two fingers beside a reference of twenty (0.13 % at ff), and the two ratio sets that were refused before took a reference of four fingers and stay under 0.11 %. Magic's extraction is deterministic, so these figures hold only the drawing's systematic error, which comes from its parasitic resistances between the labels and the fingers. Random mismatch is not part of either row (design review P3). The decks themselves are tested on the schematics in tests/test_decks.py, where a half of three fingers against four reads 28.57 %, an output of seven fingers where the ratio asks for eight reads 12.5 %, and an output of three fingers drawn as four beside a reference of ten reads 25 %, the values worked out from the finger counts.
 
 ## Centroid check
 
@@ -149,7 +183,7 @@ Matched groups are found in two ways.
 
 `--match DA,DB` names a group by the labels of its devices' drains instead, and then replaces the inferred groups. Each name must pick exactly one device. Each device is named by the label of its other net (DA and DB, or REF, OUT1 and OUT2), and a label that sits on two unconnected source and drain nets, or on two unconnected gate nets, of the judged devices fails the cell. The area-weighted centroids of the gates of every two devices of a group must lie within 5 nm of each other in x and in y. The check also fails a cell with no matched group, a gate under both implants or neither, a gate that KLayout cannot extract as a transistor, and a file that cannot be read.
 
-For every swept cell the check reports both offsets as 0.0 nm. For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commits a1ca928, d2308b7 and fb0e212 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
+For every swept pair and mirror the check reports both offsets as 0.0 nm (`make check-centroid` in .ci/run at commit 06315e9, 8 pairs and 13 mirrors). For the common-centroid nfet pair of four fingers per device (w = 2 um, l = 0.5 um), both devices sit at (3.74, 4.44) um, which a test holds against the value worked out from the drawn finger pitch and bus spacing. The fault pair_off_centroid puts a dummy before the last finger of the second row, which moves that finger one pitch outwards, and the check then reports each common-centroid pair as off centroid. In the fault run of `signoff run signoff/primitives.toml` at commits a1ca928, d2308b7 and fb0e212 the four pairs were 285, 645, 161.2 and 190 nm apart in x, which is the finger pitch (1.14 um at l = 0.5 um, 1.29 um at l = 1 um) over the fingers of one device (4, 2, 8 and 6).
 
 Two limits remain. A tail of the pair's own finger size makes the group ambiguous, so the channel's comparator pair must be named with `--match` (design review P1). Two devices of one size in series, with different gates, share their middle net and are taken for a pair, which a named group avoids as well.
 
