@@ -1,3 +1,4 @@
+import os
 import subprocess
 
 import pytest
@@ -6,6 +7,7 @@ from rinprim.cells import build as builder
 from rinprim.cells import lef
 from rinprim.__main__ import main
 from rinprim.cells.lef import LefError
+from rinprim.cells.sweep import ROOT
 
 CASES = """\
 - cell: first
@@ -182,3 +184,22 @@ def test_magic_that_does_no_work_fails(tmp_path, monkeypatch, script, message):
     monkeypatch.setenv("PATH", str(magic.parent))
     with pytest.raises(LefError, match=message):
         lef.write_lefs(jobs)
+
+
+# PACKAGE
+def test_modules_sit_in_their_subpackages():
+    package = ROOT / "rinprim"
+    assert sorted(path.name for path in package.glob("*.py")) == ["__init__.py", "__main__.py"]
+    assert {path.parent.name for path in package.glob("*/*.py")} == {"cells", "channel", "checks"}
+
+
+# An edit to any module must rebuild the cells, so make is asked what it
+# would do with each module made newer than the stamp.
+def test_cells_depend_on_every_module():
+    if not (ROOT / "build/.cells").is_file():
+        pytest.fail("no build/.cells; run make cells first")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    for path in sorted((ROOT / "rinprim").rglob("*.py")):
+        run = subprocess.run(["make", "-n", "build/.cells", f"--what-if={path.relative_to(ROOT)}"], cwd=ROOT,
+                             env=environment, capture_output=True, text=True)
+        assert run.returncode == 0 and "-m rinprim build" in run.stdout, path

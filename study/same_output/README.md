@@ -1,39 +1,26 @@
 # Same output from two builds
 
-The script compares two build folders of the primitive cells and passes only when every cell of the first folder is drawn, netlisted and abstracted the same way in the second. We use it to show that a change meant to leave the cells alone, such as moving modules between packages, really does.
-
-Each folder must contain gds/, spice/ and lef/ with one file per cell, as written by `python3 -m rinprim build`. Every cell found in any view of BEFORE is compared with AFTER, view by view:
+We use this script to show that a change meant to leave the cells alone, such as moving modules between packages, really does. It compares two build folders, each with gds/, spice/ and lef/ as written by `python3 -m rinprim build`, and passes only when every cell of the first folder has the same three views in the second.
 
 | View | Compared |
 | --- | --- |
-| gds | top cell name, polygons per (layer, datatype), labels (text, layer, texttype, position) |
-| spice | text, line by line |
-| lef | text, line by line |
+| gds | Top cell name, polygons per layer and datatype, labels (text, layer, texttype, position) |
+| spice | Text, line by line |
+| lef | Text, line by line |
 
-A GDS file carries the time it was written, so the layouts are read with gdstk instead of being compared byte for byte. References are flattened and paths are turned into polygons. Every point is rounded to integer database units of its own library (1 nm for these cells) and each polygon is rotated to start at its smallest point, so the order of the shapes and the starting vertex do not matter. Note that the direction of a polygon is kept, and a polygon whose points run the other way is reported as a difference.
+A GDS file carries the time it was written, so the layouts are read with gdstk and compared as shapes. References are flattened, every point is rounded to the library's database unit (1 nm here), and each polygon is rotated to start at its smallest point, so neither the order of the shapes nor the starting vertex matters. A polygon whose points run the other way counts as a difference.
 
-We build the parent commit in its own worktree and the working tree in the usual place, then compare the two:
+A view missing on either side, a GDS file that gdstk cannot read, warns about, or that has no top cell or several, and a text file that is not UTF-8 all count as differences. A missing folder or an empty first folder stops the script with exit code 1. Cells found only in the second folder are listed as new and not compared.
 
 ```sh
-git worktree add /tmp/before HEAD~1 && (cd /tmp/before && python3 -m rinprim build tests/cases/*.yaml --out /tmp/before/build)
-python3 -m rinprim build tests/cases/*.yaml --out build
+git worktree add /tmp/before 8b81525
+(cd /tmp/before && python3 -m rinprim build tests/cases/*.yaml --out /tmp/before/build)
+make cells
 python3 -m study.same_output.compare /tmp/before/build build
 ```
 
-One line is printed for every difference, naming the cell, the view and what differs (the layer and polygon counts or the first polygon that differs, or the first line that differs). A summary line closes the output, for example "compared 37 cells: 37 gds, 37 spice, 37 lef identical". The exit code is 0 only when every view of every cell is identical.
+The tests in tests/test_same_output.py write small layouts with gdstk and need neither ngspice nor Magic.
 
-The following count as differences and give exit code 1:
+## Result
 
-- a view of a BEFORE cell that is missing in either folder
-- a GDS file that gdstk cannot read, that gdstk warns about, or that holds no top cell or more than one
-- a text file that is not UTF-8
-
-A missing folder, or a BEFORE folder without any cell, stops the script with a message on stderr and exit code 1. Cells found only in AFTER are listed as new and are not compared, and they do not fail the run.
-
-The tests in tests/test_same_output.py write small layouts with gdstk and run without ngspice or Magic:
-
-```sh
-python3 -m pytest -q tests/test_same_output.py
-```
-
-Result: (to be filled with the run)
+Commit 8b81525 is the last one before the package split. Against the build of commit 8806530, which holds the split and the mirrors with a finger count per device, the run above printed "compared 37 cells: 37 gds, 37 spice, 37 lef identical; 4 new cells not compared" and exited with 0. The four new cells are the mirrors added to the sweep in the same change.
