@@ -175,8 +175,8 @@ def load(path):
             if problem:
                 raise ParamError(path, name, key, problem)
             values[key] = value
-        form = FORMS.get(family)
-        if form and form(values):
-            raise ParamError(path, name, *form(values))
+        problem = FORMS[family](values) if family in FORMS else None
+        if problem:
+            raise ParamError(path, name, *problem)
         sets.append(values)
     return sets
