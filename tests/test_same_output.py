@@ -98,7 +98,7 @@ def test_moved_polygon_fails(tmp_path, moved_side):
 
     lines, differences, counts, _ = run(tmp_path, before, after)
     assert differences == 1 and counts["gds"] == 0
-    assert "rin_test gds: met1 (68, 20): 1 of 2 polygons differ" in lines[0]
+    assert "rin_test gds: met1.drawing (68, 20): 1 of 2 polygons differ" in lines[0]
     assert "(5, 500)" in lines[0]
 
 
@@ -107,8 +107,8 @@ def test_polygon_on_another_layer_fails(tmp_path):
     polygons[0] = (polygons[0][0], LI1)
     lines, differences, _, _ = run(tmp_path, cell(), cell(polygons=polygons))
     assert differences == 2
-    assert "li1 (67, 20): 0 polygons before, 1 after" in lines[0]
-    assert "met1 (68, 20): 2 polygons before, 1 after" in lines[1]
+    assert "li1.drawing (67, 20): 0 polygons before, 1 after" in lines[0]
+    assert "met1.drawing (68, 20): 2 polygons before, 1 after" in lines[1]
 
 
 def test_changed_label_fails(tmp_path):

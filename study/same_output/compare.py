@@ -10,29 +10,9 @@ from typing import NamedTuple
 
 import gdstk
 
-VIEWS = ("gds", "spice", "lef")
+from rinprim.cells import tech
 
-LAYER_NAMES = {
-    (64, 20): "nwell",
-    (65, 20): "diff",
-    (65, 44): "tap",
-    (66, 20): "poly",
-    (66, 44): "licon1",
-    (67, 20): "li1",
-    (67, 44): "mcon",
-    (68, 5): "met1.label",
-    (68, 16): "met1.pin",
-    (68, 20): "met1",
-    (68, 44): "via",
-    (69, 5): "met2.label",
-    (69, 16): "met2.pin",
-    (69, 20): "met2",
-    (75, 20): "hvi",
-    (93, 44): "nsdm",
-    (94, 20): "psdm",
-    (95, 20): "npc",
-    (125, 20): "hvntm",
-}
+VIEWS = ("gds", "spice", "lef")
 
 SHOWN_POINTS = 8  # longer polygons are cut short in the report
 SHOWN_TEXT = 70
@@ -51,8 +31,8 @@ class Shapes(NamedTuple):
 # GDS
 
 def layer_name(key):
-    name = LAYER_NAMES.get(key)
-    return f"{name} {key}" if name else str(key)
+    names = [name for name, layer in tech.kit().layers.items() if layer == key]
+    return f"{names[0]} {key}" if names else str(key)
 
 
 def normalised(points):
