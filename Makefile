@@ -6,7 +6,7 @@ MATCHED := tests/cases/pairs.yaml tests/cases/mirrors.yaml
 SOURCES := $(wildcard rinprim/*.py rinprim/*/*.py)
 PACKAGES := gdstk==1.0.2 PyYAML klayout numpy scipy lcapy pytest
 
-.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid device-data check-device-data check-sizing unit test clean
+.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid device-data check-device-data check-sizing check-saturation unit test clean
 
 all: deps cells
 
@@ -51,6 +51,11 @@ check-device-data: build/.deps
 check-sizing: build/.deps
 	$(PYTHON) -m rinprim.channel.sizing --check-doc doc/sizing.md
 
+# CHANNEL SCHEMATIC
+# Reads the pulse deck's runs of the last sign-off run of the channel.
+check-saturation: build/.deps
+	$(PYTHON) -m rinprim.channel.saturation build/signoff/channel/spec/pulse
+
 # TESTS AND SIGN-OFF
 unit: cells
 	$(PYTHON) -m pytest -q -rx tests
@@ -63,6 +68,8 @@ test: all
 	$(MAKE) check-device-data
 	$(MAKE) check-sizing
 	signoff run signoff/primitives.toml
+	signoff run signoff/channel.toml
+	$(MAKE) check-saturation
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
