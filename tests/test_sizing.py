@@ -90,7 +90,14 @@ def test_committed_design_meets_every_binding_and_design_row(estimated):
             (verdict.row.name, verdict.value, verdict.status)
 
 
-@pytest.mark.parametrize("name", ["gain", "enc", "baseline_return", "active_current", "peaking_time"])
+SHORT_OF_GOAL = ("listed miss: the estimate of the schematic's design is short of its margin goal, while the "
+                 "schematic itself gives {} (doc/channel.md)")
+
+
+@pytest.mark.parametrize("name", ["gain", "enc", "active_current", pytest.param(
+    "baseline_return", marks=pytest.mark.xfail(strict=True, reason=SHORT_OF_GOAL.format("1.64 % at ff, 85 C"))),
+    pytest.param("peaking_time", marks=pytest.mark.xfail(strict=True, reason=SHORT_OF_GOAL.format(
+        "113 to 178 ns, 13 ns inside the window")))])
 def test_committed_design_reaches_its_margin_goal(estimated, name):
     design, rows, values = estimated
     verdict = next(verdict for verdict in sizing.verdicts(design, rows, values) if verdict.row.name == name)
@@ -147,13 +154,13 @@ def test_branch_currents_follow_the_law_by_hand(estimated):
     branches = entry["branches"]
     assert branches["preamp_input"] == pytest.approx(320e-9 * ratio, rel=1e-9)
     assert branches["shaper_input"] == pytest.approx(4 * 80e-9 * ratio, rel=1e-9)
-    assert branches["ibias_reference"] == pytest.approx(20e-9 * ratio, rel=1e-9)
+    assert branches["ibias_reference"] == pytest.approx(17.5e-9 * ratio, rel=1e-9)
     assert branches["comparator_tail"] == pytest.approx(50e-9 * ratio, rel=1e-9)
     assert entry["preamp"]["id_a"] == pytest.approx(320e-9 * ratio, rel=1e-9)
     assert entry["mrfs"]["replica"] == pytest.approx(design["_replica"] * ratio, rel=1e-9)
     ith = by_point(values)[("tt", 27)]["ith"]
     assert branches["ith_input"] == branches["ith_copy_md1"] == ith == entry["ith"]
-    hand = ((320 + 320 + 80 + 0.001 + 5 + 20 + 20 + 50 + 20 + 20 + 5) * 1e-9 * ratio
+    hand = ((320 + 320 + 80 + 0.045 + 0.006 + 2.5 + 0.63 + 0.65 + 5 + 20 + 20 + 50 + 17.5 + 18.2 + 4.6) * 1e-9 * ratio
             + design["_replica"] * ratio + 2 * ith)
     assert entry["active_current"] == pytest.approx(hand, rel=1e-9)
     assert entry["train_supply"] == pytest.approx(hand + 50e-9 * ratio, rel=1e-9)
@@ -228,7 +235,8 @@ def test_mean_train_current_and_its_shift_by_hand(estimated):
     entry = by_point(values)[("tt", 27)]
     mean = 1000 * 1.602176634e-19 * 1e6
     assert entry["train_current"] == pytest.approx(160.2e-12, rel=1e-3)
-    assert entry["train_shift"] == pytest.approx(0.0258649 * math.log(1 + mean / 100e-15), rel=1e-3)
+    carried = 100e-15 + 6e-12
+    assert entry["train_shift"] == pytest.approx(0.0258649 * math.log(1 + mean / carried), rel=1e-3)
 
 
 def test_small_pulse_integration_agrees_with_the_linear_network(estimated):

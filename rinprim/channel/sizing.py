@@ -114,7 +114,7 @@ def load_design(path):
     if isinstance(copies, bool) or not isinstance(copies, int) or copies < 1:
         raise DesignError(f"{path}: pole_zero_copies: {copies!r} is not a whole number of at least 1")
     for key in ("supply", "cr_constant", "mrfs_replica_w", "threshold_e", "threshold_sigma_budget_e",
-                "follower_current", "dout_driver_train"):
+                "follower_current", "dout_driver_train", "feedback_current"):
         _positive(path, key, design.get(key))
     bias = _section(path, design, "ibias")
     unknown = set(bias) - LAW_KEYS
@@ -291,6 +291,8 @@ def constants(design, table, point, cf_scale=1.0):
     cf_mim = cf_scale * table.capacitor(point, "cf")
     cpz = table.capacitor(point, "cpz")
     cfs_mim = table.capacitor(point, "cfs")
+    cout = table.capacitor(point, "cout") if "cout" in design["capacitors"] else 0.0
+    rf = thermal_voltage(point[1]) / feedback_current(design, point[1])
 
     # preamplifier
     cf = cf_mim + preamp["cgd_f"]
@@ -312,13 +314,13 @@ def constants(design, table, point, cf_scale=1.0):
     cfs = cfs_mim + fingers * finger["cgd_f"] + mrfs["cds0_f"]
     ci2 = (cpz + fingers * (finger["cgg_f"] - finger["cgd_f"]) + copies * feedback_junction + mrfs["cgd0_f"]
            + parasitics["shaper_input"])
-    co2 = (parasitics["out"] + fingers * finger["cdb_f"] + shaper_load["cdb_f"] + shaper_load["cgd_f"]
+    co2 = (cout + parasitics["out"] + fingers * finger["cdb_f"] + shaper_load["cdb_f"] + shaper_load["cgd_f"]
            + mrfs["cgd0_f"])
     gain2 = gm2 / go2
     transfer2 = gain2 * cfs / (ci2 + cfs * (1 + gain2))
     tau2 = (ci2 * co2 + cfs * (ci2 + co2)) / (gm2 * cfs)
     tau_cr = cfs / mrfs["conductance"]
-    network = chain.Network(ci1=ci1, co1=co1 - cpz, cf=cf, rf=thermal_voltage(point[1]) / design["detector"]["leakage"],
+    network = chain.Network(ci1=ci1, co1=co1 - cpz, cf=cf, rf=rf,
                             gm1=preamp["gm_s"], go1=preamp["gds_s"] + load["gds_s"], cpz=cpz, copies=copies,
                             ci2=ci2 - cpz, co2=co2, cfs=cfs, gm2=gm2, go2=go2)
 
@@ -329,9 +331,16 @@ def constants(design, table, point, cf_scale=1.0):
         "gain1": gain1, "gain2": gain2, "transfer1": transfer1, "transfer2": transfer2,
         "tau1": tau1, "tau2": tau2, "tau_cr": tau_cr, "gm1": preamp["gm_s"], "gm2": gm2, "go2": go2,
         "go1": preamp["gds_s"] + load["gds_s"],
-        "rf": thermal_voltage(point[1]) / design["detector"]["leakage"], "copies": copies,
+        "rf": rf, "copies": copies,
         "preamp": preamp, "load": load, "finger": finger, "shaper_load": shaper_load, "mrfs": mrfs,
     }
+
+
+def feedback_current(design, temp_c, leakage=None):
+    """Current through Mf: the detector leakage and the standing current into IN, which follows the law of IBIAS."""
+    if leakage is None:
+        leakage = design["detector"]["leakage"]
+    return leakage + design["feedback_current"] * law(design, temp_c)
 
 
 def replica_current(design, table, reference):
@@ -425,14 +434,16 @@ def enc(design, values, gain):
     """ENC from every noise current of the chain, each through its own transimpedance to OUT."""
     fingers = design["devices"]["shaper_finger"]["fingers"]
     leakage = design["detector"]["leakage"]
+    standing = design["feedback_current"] * law(design, values["point"][1])
+    carried = feedback_current(design, values["point"][1])
     kelvin = values["point"][1] + chain.ZERO_C
     frequency = np.logspace(0, 9, NOISE_POINTS)
     sources = [
         (chain.PRE, None, density(values["preamp"], frequency) + density(values["load"], frequency)),
         (chain.OUT, None, fingers * density(values["finger"], frequency) + density(values["shaper_load"], frequency)),
-        (chain.IN, None, np.full_like(frequency, 2 * Q * leakage)),                 # detector leakage
-        (chain.IN, chain.PRE, np.full_like(frequency, 2 * Q * leakage)),            # Mf
-        (chain.PRE, chain.NODE, np.full_like(frequency, 2 * Q * values["copies"] * leakage)),
+        (chain.IN, None, np.full_like(frequency, 2 * Q * (leakage + standing))),    # detector, standing source
+        (chain.IN, chain.PRE, np.full_like(frequency, 2 * Q * carried)),            # Mf
+        (chain.PRE, chain.NODE, np.full_like(frequency, 2 * Q * values["copies"] * carried)),
         (chain.NODE, chain.OUT, np.full_like(frequency, 4 * chain.K * kelvin * values["mrfs"]["conductance"])),
     ]
     return chain.network_enc(values["network"], values["mrfs"]["conductance"], frequency, sources, gain)
@@ -500,8 +511,9 @@ def estimate(design, table, points):
     # leakage
     copies = design["pole_zero_copies"]
     detector = design["detector"]
-    quiet = solve_shift(feedback, np.full(len(points), copies * detector["leakage"]))
-    leaky = solve_shift(feedback, np.full(len(points), copies * detector["leakage_high"]))
+    quiet = solve_shift(feedback, np.array([copies * feedback_current(design, temp) for _, temp in points]))
+    leaky = solve_shift(feedback, np.array([copies * feedback_current(design, temp, detector["leakage_high"])
+                                            for _, temp in points]))
     delta = 1e-4
     conductance = (feedback(leaky + delta, np.zeros_like(leaky)) - feedback(leaky - delta, np.zeros_like(leaky))) \
         / (2 * delta)
@@ -520,7 +532,8 @@ def estimate(design, table, points):
         ut = thermal_voltage(entry["point"][1])
         mean = 1000 * Q * detector["rate"]
         entry["train_current"] = mean
-        entry["train_shift"] = ut * math.log((detector["leakage"] + mean) / detector["leakage"])
+        carried = feedback_current(design, entry["point"][1])
+        entry["train_shift"] = ut * math.log((carried + mean) / carried)
         entry["headroom"] = entry["preamp"]["vgs_v"] - entry["preamp"]["vdsat_v"]
         entry["swing_1000"] = 1000 * Q / entry["cf"] * entry["transfer1"]
         entry["train_headroom"] = entry["headroom"] - entry["train_shift"] - entry["swing_1000"]
