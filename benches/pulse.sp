@@ -30,7 +30,7 @@ Rith_high ith_high 0 1G
 Rdout_high dout_high 0 1G
 
 .control
-save i(Vddlow) v(out_high) @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[id] v(in_low) v(xlow.preamp_out) v(xlow.shaper_in) v(out_low) v(xlow.out_replica) v(xlow.mrfs_gate) v(xlow.feedback_gate) v(xlow.preamp_copy) @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save i(Vddlow) @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmclamp1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmrfs.msky130_fd_pr__pfet_g5v0d10v5[id] v(out_high) @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[id] v(in_low) v(xlow.preamp_out) v(xlow.shaper_in) v(out_low) v(xlow.out_replica) v(xlow.mrfs_gate) v(xlow.feedback_gate) v(xlow.preamp_copy) @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 tran 1n 17u
 
 * PULSE FIGURES
@@ -97,6 +97,14 @@ let level = abs(@m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[id][0]) * 1e+1
 echo "op_mf_replica_pa = $&level"
 let level = abs(@m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[id][0]) * 1e+12
 echo "op_standing_pa = $&level"
+let level = abs(@m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[id][0]) * 1e12
+echo "op_mf_pa = $&level"
+let level = abs(@m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[id][0]) * 1e12
+echo "op_mpz_pa = $&level"
+let level = abs(@m.xlow.xmclamp1.msky130_fd_pr__nfet_g5v0d10v5[id][0]) * 1e12
+echo "op_clamp_pa = $&level"
+let level = abs(@m.xlow.xmrfs.msky130_fd_pr__pfet_g5v0d10v5[id][0]) * 1e12
+echo "op_mrfs_pa = $&level"
 let level = abs(i(Vddlow)[0]) * 1e9
 echo "op_vdd_na = $&level"
 

@@ -1,6 +1,6 @@
 # rinprim
 
-rinprim draws SKY130 thick-oxide layout primitives (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) from YAML parameter sets, and will hold the photon-counting pixel channel built from them. Every cell is written with gdstk, gets its SPICE netlist from the same drawing and its LEF from Magic, and is signed off after Magic RC extraction.
+rinprim draws SKY130 thick-oxide layout primitives (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) from YAML parameter sets, and holds the photon-counting pixel channel built from them. Every cell is written with gdstk, gets its SPICE netlist from the same drawing and its LEF from Magic, and is signed off after Magic RC extraction.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ On a machine with the tools below, two commands do everything:
 
 ```sh
 make        # installs the Python packages rinprim imports, then builds every swept cell
-make test   # make, the unit tests, the own layout checks, signoff run, and the pending list
+make test   # make, the unit tests, the own checks, signoff run of the primitives and the channel, and the pending list
 ```
 
 `make test` ends by printing signoff/pending, the list of rows that are not met or not built yet.
@@ -30,12 +30,12 @@ make test   # make, the unit tests, the own layout checks, signoff run, and the 
 | Path | Contents |
 | --- | --- |
 | rinprim/cells/ | The primitive library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build and the sweep |
-| rinprim/channel/ | The channel's design tools: device characterisation (characterise), sizing (sizing, chain) and the lcapy model (model) |
+| rinprim/channel/ | The channel's design tools: device characterisation (characterise), sizing (sizing, chain), the lcapy model (model) and the saturation check (saturation) |
 | rinprim/checks/ | Own layout checks that read only the GDS |
-| channel/ | The channel's design values (design.yaml) and the device table measured from the kit (device_data/, generated) |
-| tests/cases/ | The sweep, one YAML file per primitive family |
+| channel/ | The channel's schematic (channel.spice), its design values (design.yaml) and the device table measured from the kit (device_data/, generated) |
+| tests/cases/ | The sweep, one YAML file per primitive family, and the project's other test inputs |
 | tests/faults/ | Planted faults, each a patch that a sign-off run applies to a copy |
-| benches/ | The family decks that signoff runs on the extracted cells |
+| benches/ | The family decks that signoff runs on the extracted cells, and the channel's decks |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | doc/ | Engineering notes, the design review table and the CI budget |
 | study/ | Short simulations outside CI |
@@ -107,3 +107,15 @@ The characterisation runs one ngspice deck per process corner in build/character
 | --- | --- |
 | `make check-device-data` | A fresh characterisation equals the committed tables within 1e-6 |
 | `make check-sizing` | The generated block of doc/sizing.md matches the script's output for the committed design, numbers within 0.2 % or one unit of their last digit |
+
+## Channel schematic
+
+channel/channel.spice holds rin_channel, the preamplifier and shaper with their bias tree, and doc/channel.md describes it with its figures at every corner and temperature. signoff/channel.toml runs its decks on the schematic until the channel's layout exists:
+
+| Deck | Prints |
+| --- | --- |
+| benches/pulse.sp | Peaking time, gain and baseline return of 1000 e- and 4000 e- pulses, the baseline shift and gain change at 10 pA leakage, operating points, and the saturation margin of every signal-path device |
+| benches/noise.sp | ENC from .noise, and the gain and peaking time of 100 e- |
+| benches/charge.sp | The OUT peak at 250 to 4000 e-, run only with `signoff sim` |
+
+While designing, one deck runs at one corner with `signoff sim signoff/channel.toml pulse --schematic --corner ss`. After the sign-off run, `make check-saturation` reads the pulse deck's runs and fails unless every signal-path device has at least 50 mV of drain-source voltage over its saturation voltage at every point.
