@@ -1,6 +1,8 @@
 * Channel equivalent noise charge
 
 .param ibias27=17.5n charge=1.602177e-19 t0=2u
+* The default gmin of 1e-12 S across the junctions adds about 0.2 pA to the current
+* through Mf at tt, 27 C, twice the detector's leakage.
 .option gmin=1e-15 method=gear
 
 Vdd vdd 0 {vdd}

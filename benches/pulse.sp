@@ -1,6 +1,8 @@
 * Channel pulse response, baseline return and leakage tolerance
 
 .param ibias27=17.5n charge=1.602177e-19
+* The default gmin of 1e-12 S across the junctions adds about 0.2 pA to the current
+* through Mf at tt, 27 C, twice the detector's leakage.
 .option gmin=1e-15 method=gear
 
 * BIAS
@@ -45,7 +47,7 @@ let peaking = (time1 - 2u) * 1e9
 let gain = (peak1 - base1) * 1e6 / 1000
 let over = abs(above4 - base4)
 let under = abs(below4 - base4)
-let return = 100 * (over + under + abs(over - under)) / 2 / (peak4 - base4)
+let return = 100 * (over + under + abs(over - under)) / 2 / (peak4 - base4)  $ larger excursion over the 4000 e- height
 echo "peaking_ns = $&peaking"
 echo "gain_uv_per_e = $&gain"
 echo "return_pct = $&return"
