@@ -2,7 +2,7 @@
 
 The channel's schematic is the subcircuit rin_channel in channel/channel.spice, written in SPICE with the channel's final port list. At this step it holds the preamplifier, the pole-zero network, the shaper and every bias of those branches, mirrored from IBIAS. DOUT, EN and ITH join in the discriminator step. Until then the channel is always on, and the testbenches give those three pins a DC path. Every element is a kit transistor or a sky130_fd_pr__cap_mim_m3_1 plate, and a multi-finger device is written as single fingers with m and mult equal.
 
-Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C. The figures in this note come from `signoff run signoff/channel.toml` at commit c0e8f97 (spec/table.md and the run logs under build/signoff/channel/spec) unless they name another run.
+Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C. The figures in this note come from `signoff run signoff/channel.toml` at commit 07efddc (spec/table.md and the run logs under build/signoff/channel/spec) unless they name another run.
 
 | Port | Direction | At this step |
 | --- | --- | --- |
@@ -27,9 +27,9 @@ Every binding row of the pulse and noise decks is met on the schematic at tt, ss
 
 ### Standing current into IN
 
-At 85 C the kit's junction of Mf's drain on IN (ad 0.151 um2, pd 1.56 um) leaks about 98 fA, nearly the whole 100 fA of the detector. Mf's channel is then left with about 2 fA, and the preamplifier has a second DC state with its output at VDD and Mf conducting backwards. We therefore source a standing current of 5 to 7.5 pA into IN from a stack of eight pfet units, and Mf carries 5.0 to 7.1 pA with the leakage. The sizing script counts its shot noise, and ENC stays under a third of its limit. It also shortens the preamplifier's reset time constant, Cf n Ut over the Mf current, from about 1.3 ms to about 20 us. The Mpz current that it sets (52 to 73 pA) flows through MRfs, about a tenth of the replica current.
+At 85 C the kit's junction of Mf's drain on IN (ad 0.151 um2, pd 1.56 um) leaks 97.9 fA at tt, ss and ff, nearly the whole 100 fA of the detector, against 0.8 to 0.9 fA at -20 and 27 C. These figures come from the pulse deck of a copy of commit 07efddc that also prints the junction current of XMf. Without a standing current Mf's channel is left with almost nothing to carry at 85 C, and the preamplifier has a second DC state with its output at VDD and Mf conducting backwards. We therefore source a standing current of 5 to 7.5 pA into IN from a stack of eight pfet units, and Mf carries 5.0 to 7.1 pA with the leakage. The sizing script counts its shot noise, and ENC stays under a third of its limit. It also shortens the preamplifier's reset time constant, Cf n Ut over the Mf current, from about 1.3 ms to about 20 us. The Mpz current that it sets (52 to 73 pA) flows through MRfs, about a tenth of the replica current.
 
-With the stack's drain taken off IN (a copy with `XMstand8 standing8 ...`, run with `signoff sim` at the three corners), the preamplifier output sits at 3.27 V at all three 85 C points and the 1000 e- gain falls to 21 uV/e-.
+With the stack's drain taken off IN (a copy with `XMstand8 standing8 ...`, run with `signoff sim` at the three corners), the preamplifier output sits at 3.27 V at all three 85 C points and the 1000 e- gain falls to 20.5 to 21.2 uV/e-.
 
 ### Devices and branch currents
 
@@ -156,5 +156,6 @@ The plan expected signoff to hold all three faults open until the layout exists.
 ## Open items
 
 - **Gates that start slowly.** The Mf gate (about 53 fF fed by 45 pA) would take about 0.6 ms to move 0.5 V from a power-down, and the MRfs gate (about 53 fF at 0.61 nA) about 40 us. The decks start from the operating point, so the precharge of the bias and enable step must drive both.
+- **Mismatch.** No binding row is sampled, but the channel must work in every pixel. In a copy of the project with a stretch row of 40 samples on pulse.return_pct, `signoff sim signoff/channel.toml pulse --schematic --corner tt --at temp=27 --samples 40` gave a 4000 e- return over 2 % in 21 of 40 samples (largest 13.4 %), a gain of 92.6 to 194 uV/e- (sigma 13.4 %) and a peaking time sigma of 14.4 ns. The ratio of the Mpz to the Mf current spreads from 7.7 to 15.2, because one weak-inversion Mf of 0.84 um2 sets it. Scaling the sampled sigma by the square root of the gate area, a 2 % ratio would need about 80 times the Mf and Mpz area, more than a picofarad of gate on the preamplifier output, so a per-channel pole-zero trim or another cancellation is needed in a later step. The design review table carries this as W2 and W3.
 - **Supply.** With the discriminator's branches of the sizing step and both ITH branches, the estimate is 1.24 uA at ff, 85 C against 1.5 uA. The power deck of the bias and enable step will measure it.
 - **Train headroom.** At ff, 85 C the preamplifier output sits 0.47 V above VSS, and the input device's least saturation margin, 205 mV, comes at the 4000 e- pulse. The sizing script puts the Mf shift at the 1 MHz train of the discriminator step at 76 to 97 mV.

@@ -117,11 +117,11 @@ No size with 0.1 V of gate headroom reached the 1.73 ratio with constant current
 
 The first transistor-level schematic of the preamplifier and shaper changed the design as listed below. The schematic's own figures are in the note "Preamplifier and shaper schematic".
 
-- **IBIAS.** IBIAS at 27 C is 17.5 nA instead of 20 nA. In the schematic step the bias tree's mirrors, sixteen PMOS load units on one diode unit, came out about 13 % above ratio at 20 nA, and 17.5 nA puts the preamplifier and the shaper at their 320 nA.
+- **IBIAS.** IBIAS at 27 C is 17.5 nA instead of 20 nA. In the schematic step the bias tree from IBIAS to the loads (a four-finger NMOS output, then sixteen PMOS load units on one diode unit) came out about 13 % above its ratio at 20 nA, and 17.5 nA puts the preamplifier and the shaper at their 320 nA.
 - **Loads.** The preamplifier and shaper loads are each sixteen pfet units of 0.42 x 8 um, mirrored from the single unit of the load bias, instead of one 2 x 4 device. The sizing characterises them as one 6.72 x 8 device.
 - **Pole-zero network.** Mpz has 10 copies of Mf instead of 12, and Cpz is a 4.5 um square plate instead of 4.6 um. In the transistor-level scan of the schematic step, N from 8 to 12, N = 10 with this Cpz gave the smallest worst-case 4000 e- return over the nine points. The linear estimate still puts Cpz at 11.98 times the effective Cf at tt, 27 C, and the cause of the difference was not isolated.
 - **Output pole.** Cout, a 2.3 um square MIM plate on OUT, sets the shaper's output pole. It replaces the 20 fF that the sizing step assumed for the discriminator's load, and the rest of OUT is now 3 fF of wiring and the MRfs n-well.
-- **Standing current.** A stack of eight PMOS units in series sources about 6 pA into IN, and Mf carries it with the leakage. Without it the kit's junction leakage of Mf's drain on IN takes about 98 fA of the detector's 100 fA at 85 C, the channel of Mf carries about 2 fA, and a second DC state appears with the preamplifier output at VDD. The sizing takes the Mf resistance, its shot noise, the Mpz current and the shift at the 1 MHz train from the leakage plus this current.
+- **Standing current.** A stack of eight PMOS units in series sources about 6 pA into IN, and Mf carries it with the leakage. Without it the kit's junction leakage of Mf's drain on IN takes about 98 fA of the detector's 100 fA at 85 C, the channel of Mf is left with almost nothing, and a second DC state appears with the preamplifier output at VDD. The sizing takes the Mf resistance, its shot noise, the Mpz current and the shift at the 1 MHz train from the leakage plus this current.
 - **CR constant.** The CR constant is 180 ns instead of 185 ns, because that is what the replica current of the drawn divider gives (0.611 nA at 27 C).
 - **Branches.** The branch table takes the drawn divider and replica branches, with the load bias at 18.2 nA and the divider unit at 4.6 nA (see "Branch currents").
 

@@ -17,7 +17,7 @@ for plate in 4.4 4.6; do scan "Cpz=$plate" "s/w=4.5 l=4.5/w=$plate l=$plate/"; d
 
 ## Results
 
-Worst 4000 e- return over the nine points, run from commit c0e8f97. The committed case is the sign-off run of that commit.
+Worst 4000 e- return over the nine points, run from commit 07efddc. The committed case is the sign-off run of that commit.
 
 | N | Cpz plate | Worst return | Where | Best return |
 | --- | --- | --- | --- | --- |
