@@ -18,8 +18,9 @@ def run(root, config, bench, corner, schematic=True, extra=()):
         if not match or match.group(1) != bench or match.group(2) != corner:
             continue
         temp = float(match.group(3)) if match.group(3) else None
-        figures[temp] = {key: float(value) for key, value in
-                         (pair.split("=", 1) for pair in match.group(4).split(", "))}
+        # a long line ends in "and N more", and the figures left out are not read
+        listed = re.sub(r" and \d+ more$", "", match.group(4))
+        figures[temp] = {key: float(value) for key, value in (pair.split("=", 1) for pair in listed.split(", "))}
     if not figures:
         raise AssertionError(f"{' '.join(command)} printed no figures:\n{done.stdout}")
     return figures
