@@ -3,14 +3,22 @@
 .subckt rin_channel IN OUT DOUT EN IBIAS ITH VDD VSS
 
 * BIAS REFERENCE
-XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4
-XMtoload load_bias IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4
-XMtodivider divider IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=1 m=1
-XMloadbias load_bias load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=1 m=1
+* Sixteen fingers, because this diode's offset moves every branch of the channel at once.
+XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=16 m=16
+XMtoload load_bias IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=15 m=15
+XMtodivider divider IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4
+
+* LOAD BIAS
+* Three stacks of three units carry the current of one unit with nine units of area, so
+* the diode matches its 36 load units without drawing more current. The stacks share
+* their middle nodes.
+XMloadbias1 load_bias_top load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
+XMloadbias2 load_bias_mid load_bias load_bias_top VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
+XMloadbias3 load_bias load_bias load_bias_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
 
 * REPLICA DIVIDER
-* One divider unit is an eighth of the IBIAS finger current. The sinks of the MRfs
-* replica and of the feedback divider are mirrored from replica_sink.
+* One divider unit is an eighth of four reference fingers' current. The sink of the
+* feedback divider is mirrored from replica_sink.
 XMdivider divider divider VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 mult=8 m=8
 XMtosink replica_sink divider VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 mult=1 m=1
 XMsink replica_sink replica_sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 mult=1 m=1
@@ -54,21 +62,28 @@ XMreplica feedback_gate feedback_gate preamp_copy VSS sky130_fd_pr__nfet_g5v0d10
 XCgate feedback_gate VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
 
 * POLE-ZERO NETWORK
-XCpz shaper_in preamp_out sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=1
-XMpz shaper_in feedback_gate preamp_out VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.151 pd=1.56 as=0.151 ps=1.56 nf=1 mult=10 m=10
+XCpz shaper_in preamp_out sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 m=1
+XMpz shaper_in feedback_gate preamp_out VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.151 pd=1.56 as=0.151 ps=1.56 nf=1 mult=11 m=11
 
 * SHAPER
-XMs OUT shaper_in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 mult=4 m=4
+* MRfs is eight units drawn in one row, so that each drain is shared by two fingers and
+* half of it is written on each. Its drain junctions lie across Cfs.
+XMs OUT shaper_in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 mult=8 m=8
 XMshload OUT load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=16 m=16
-XCfs shaper_in OUT sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 m=1
-XCout OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1
-XMrfs shaper_in mrfs_gate OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.151 pd=1.56 as=0.151 ps=1.56 nf=1 mult=1 m=1
+XCfs shaper_in OUT sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
+XCout OUT VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
+XMrfs shaper_in mrfs_gate OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.0755 pd=0.78 as=0.0755 ps=0.78 nf=1 mult=8 m=8
 
 * MRFS GATE
-XMoutrep out_replica out_replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 mult=1 m=1
+* Two shaper fingers at the shaper's finger current copy the OUT baseline. The MRfs
+* replica is 28 units at 2.19 nA, so each unit carries two sevenths of the current of an
+* MRfs unit at the same gate-source voltage. Its sink is four stacks of two reference
+* fingers, half a finger's current.
+XMoutrep out_replica out_replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 mult=2 m=2
 XMoutfeed out_replica load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=4 m=4
-XMrfsrep mrfs_gate mrfs_gate out_replica out_replica sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.151 pd=1.56 as=0.151 ps=1.56 nf=1 mult=1 m=1
-XMrfssink mrfs_gate replica_sink VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 mult=1 m=1
+XMrfsrep mrfs_gate mrfs_gate out_replica out_replica sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.151 pd=1.56 as=0.151 ps=1.56 nf=1 mult=28 m=28
+XMrfssink mrfs_gate IBIAS rfs_sink_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4
+XMrfssink2 rfs_sink_mid IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4
 XCrfsgate mrfs_gate VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
 
 .ends rin_channel

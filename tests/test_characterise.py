@@ -72,7 +72,7 @@ def test_deck_of_a_corner(inputs, name, files):
     assert "sky130.lib.spice" not in text
 
     limits = tomllib.loads((ROOT / characterise.LIMITS).read_text())
-    binding = sorted({temp for spec in limits["spec"] if not spec.get("stretch") for temp in spec["at"]["temp"]})
+    binding = sorted({temp for spec in limits["spec"] if not spec.get("stretch") for temp in spec.get("at", {}).get("temp", [])})
     assert binding == [-20, 27, 85]
     assert re.findall(r"^option temp=(\S+)$", text, re.M) == [str(temp) for temp in binding]
     assert text.split(".control\n")[1].startswith("set num_threads=1\n")

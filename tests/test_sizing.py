@@ -417,6 +417,25 @@ def test_limits_without_the_supply_row_fail(estimated):
         sizing.report(design, [row for row in rows if row.name != "active_current"], values)
 
 
+def test_mismatch_rows_are_named_as_judged_over_the_samples(estimated):
+    design, rows, values = estimated
+    named = {verdict.row.name: verdict for verdict in sizing.verdicts(design, rows, values)
+             if verdict.row.name in sizing.SAMPLED}
+    assert sorted(named) == ["baseline_return_mismatch", "gain_mismatch", "peaking_time_mismatch",
+                             "threshold_peak_spread"]
+    for verdict in named.values():
+        assert verdict.value is None
+        assert verdict.reason == "judged only over the match deck's 40 mismatch samples"
+    assert "| gain_mismatch | match.gain_uv_per_e | not estimated |" in sizing.report(design, rows, values)
+
+
+def test_binding_row_without_an_estimate_is_refused(estimated):
+    design, rows, values = estimated
+    unknown = Row("settling_mismatch", "match.settle_us", "us", high=1)
+    with pytest.raises(DesignError, match="settling_mismatch: the sizing script has no estimate for this row"):
+        sizing.verdicts(design, rows + [unknown], values)
+
+
 def test_command_line_reports_a_bad_design(tmp_path, capsys):
     assert sizing.main(["--design", str(tmp_path / "none.yaml")]) == 1
     assert "no such design file" in capsys.readouterr().err

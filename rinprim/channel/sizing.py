@@ -34,6 +34,14 @@ NOT_ESTIMATED = {
     "area": "set by the layout steps",
     "count_rate": "needs the clipping follower and baseline filter of the discriminator step",
 }
+# Rows held in every mismatch sample, which only the match deck's samples judge. The sizing
+# estimates the nominal circuit, and the nominal figures are those of the rows without mismatch.
+SAMPLED = {
+    "peaking_time_mismatch": "judged only over the match deck's 40 mismatch samples",
+    "gain_mismatch": "judged only over the match deck's 40 mismatch samples",
+    "baseline_return_mismatch": "judged only over the match deck's 40 mismatch samples",
+    "threshold_peak_spread": "judged only over the match deck's 40 mismatch samples",
+}
 
 
 class DesignError(Exception):
@@ -690,8 +698,8 @@ def verdicts(design, rows, values):
         row = Row(f"{name} (design)", about, unit, low=design["design_limits"][name])
         result.append(judge(row, figures_of(values, key, scale)))
     for row in rows:
-        if row.name in NOT_ESTIMATED:
-            result.append(Verdict(row, reason=NOT_ESTIMATED[row.name]))
+        if row.name in NOT_ESTIMATED or row.name in SAMPLED:
+            result.append(Verdict(row, reason=NOT_ESTIMATED.get(row.name) or SAMPLED[row.name]))
             continue
         if row.name not in FIGURES:
             raise DesignError(f"{row.name}: the sizing script has no estimate for this row")
