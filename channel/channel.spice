@@ -12,9 +12,9 @@ XMtodivider divider IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult
 * Three stacks of three units carry the current of one unit with nine units of area, so
 * the diode matches its 36 load units without drawing more current. The stacks share
 * their middle nodes.
-XMloadbias1 load_bias_top load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
-XMloadbias2 load_bias_mid load_bias load_bias_top VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
-XMloadbias3 load_bias load_bias load_bias_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
+XMloadbias load_bias load_bias load_bias_low VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
+XMloadbias2 load_bias_low load_bias load_bias_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
+XMloadbias3 load_bias_high load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3
 
 * REPLICA DIVIDER
 * One divider unit is an eighth of four reference fingers' current. The sink of the

@@ -44,8 +44,8 @@ def deck():
     return text
 
 
-def run(name, edits, step=STEP):
-    folder = variant.write(name, edits)
+def run(name, base, edits, step=STEP):
+    folder = variant.write(name, edits, base)
     text, devices = offsets((folder / "channel.spice").read_text())
     (folder / "channel.spice").write_text(text)
     (folder / "match.sp").write_text(deck().replace(".param ibias27", f".param step={step} selected={{sel}} ibias27"))
@@ -97,7 +97,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.name not in sets.SETS:
         raise SystemExit(f"sensitivity: no size set {args.name}")
-    devices, by_index = run(f"{args.name}_sensitivity", sets.SETS[args.name], args.step)
+    base, edits = sets.SETS[args.name]
+    devices, by_index = run(f"{args.name}_sensitivity", base, edits, args.step)
     print(table(devices, by_index, args.step))
 
 

@@ -1,119 +1,114 @@
-"""Size sets tried on the schematic. Each is a list of edits of channel/channel.spice."""
+"""Size sets tried on the schematic, each a base schematic and a list of edits."""
 
-HUGE = 10000                       # mult alone, which takes a device out of the mismatch
-SHARED = {"ad": 0.0755, "pd": 0.78}   # a drain shared by two fingers, half to each
+LANDED = "85dc1b2"                  # preamplifier and shaper schematic before this study
+HUGE = 10000                        # mult alone, which takes a device out of the mismatch
+SHARED = {"ad": 0.0755, "pd": 0.78, "as": 0.0755, "ps": 0.78}   # diffusion shared by two fingers, half to each
+
+
+# SERIES STACKS OF UNITS
+# A stack of S units with a shared gate carries the current of one unit of S times the
+# length, so P stacks of S give P / S units' current from P S units' area. Parallel stacks
+# share their middle nodes.
+def stack(name, drain, gate, source, bulk, device, w, l, parallel, series):
+    """Units named from the drain down, so that the unit on the drain keeps the device's name."""
+    nodes = [drain] + [f"{name.lower()}_{index}" for index in range(1, series)] + [source]
+    names = [name] + [f"{name}{index}" for index in range(2, series + 1)]
+    return [f"{names[index]} {nodes[index]} {gate} {nodes[index + 1]} {bulk} sky130_fd_pr__{device}_g5v0d10v5 "
+            f"w={w} l={l} nf=1 mult={parallel} m={parallel}" for index in range(series)]
+
+
+def unmatched(*devices):
+    return [("set", device, {"mult": HUGE}) for device in devices]
+
+
+# GROUPS TAKEN OUT OF THE MISMATCH
+# mult alone divides only the mismatch term of the kit's models, so these runs change no
+# nominal figure and cost no area. No size is taken from them.
+MF_GROUP = ("XMf", "XMpz", "XMreplica")
+MRFS_GROUP = ("XMrfs", "XMrfsrep")
+SINK_GROUP = ("XMdivider", "XMtosink", "XMsink", "XMrfssink", "XMtofeedback")
+OUT_GROUP = ("XMoutrep", "XMoutfeed", "XMs")
+LOAD_GROUP = ("XMloadbias", "XMref", "XMtoload")
 
 SETS = {
-    "landed": [],
-    "mrfs_l8": [
-        ("set", "XMrfs", dict(l=8, copies=4, **SHARED)),
-        ("set", "XMrfsrep", dict(l=8, copies=4)),
-    ],
-    "mrfs_l8_unshared": [
-        ("set", "XMrfs", dict(l=8, copies=4)),
-        ("set", "XMrfsrep", dict(l=8, copies=4)),
-    ],
-    "mrfs_l2x4": [
-        ("set", "XMrfs", dict(copies=4, **SHARED)),
-        ("set", "XMrfsrep", dict(copies=16)),
-    ],
+    "landed": (LANDED, []),
+    "landed_without_mf": (LANDED, unmatched(*MF_GROUP)),
+    "landed_without_mrfs": (LANDED, unmatched(*MRFS_GROUP)),
+    "landed_without_sink": (LANDED, unmatched(*SINK_GROUP)),
+    "landed_without_out": (LANDED, unmatched(*OUT_GROUP)),
+    "landed_without_three": (LANDED, unmatched(*MRFS_GROUP, *SINK_GROUP, *OUT_GROUP)),
+    "landed_without_load": (LANDED, unmatched(*LOAD_GROUP)),
+    "landed_without_four": (LANDED, unmatched(*MRFS_GROUP, *SINK_GROUP, *OUT_GROUP, *LOAD_GROUP)),
 }
-SETS["mrfs_l8_bigfilter"] = SETS["mrfs_l8"] + [("set", "XCrfsgate", dict(w=15, l=15))]
-SETS["mrfs_l8_rep2"] = SETS["mrfs_l8"] + [("set", "XMrfsrep", dict(l=8, copies=2))]
-SETS["mrfs_l4"] = [("set", "XMrfs", dict(l=4, copies=2, **SHARED)), ("set", "XMrfsrep", dict(l=4, copies=2))]
-SETS["k8"] = [("set", "XMrfs", dict(copies=8, **SHARED)), ("set", "XMrfsrep", dict(copies=32)),
-              ("set", "XMrfssink", dict(copies=4))]
-SETS["k4"] = [("set", "XMrfs", dict(copies=4, **SHARED)), ("set", "XMrfsrep", dict(copies=16)),
-              ("set", "XMrfssink", dict(copies=4))]
+
+# MRFS AND ITS REPLICA
+SETS["mrfs_l8"] = (LANDED, [("set", "XMrfs", dict(l=8, copies=4, **SHARED)),
+                            ("set", "XMrfsrep", dict(l=8, copies=4))])
+SETS["mrfs_l4"] = (LANDED, [("set", "XMrfs", dict(l=4, copies=2, **SHARED)),
+                            ("set", "XMrfsrep", dict(l=4, copies=2))])
+SETS["mrfs_k4"] = (LANDED, [("set", "XMrfs", dict(copies=4, **SHARED)), ("set", "XMrfsrep", dict(copies=16)),
+                            ("set", "XMrfssink", dict(copies=4))])
+SETS["mrfs_k8"] = (LANDED, [("set", "XMrfs", dict(copies=8, **SHARED)), ("set", "XMrfsrep", dict(copies=32)),
+                            ("set", "XMrfssink", dict(copies=4))])
 
 # MRFS SINK STRAIGHT FROM THE IBIAS REFERENCE
-# The reference doubles to eight fingers, so every finger carries 2.19 nA at 27 C. The MRfs
-# replica sink is one such finger, and the divider and load branches take twice their fingers.
+# The reference doubles to eight fingers of 2.19 nA at 27 C. The MRfs replica sink is one
+# such finger, and the load and divider branches take twice their fingers.
 DIRECT = [
     ("set", "XMref", dict(copies=8)),
     ("set", "XMtoload", dict(copies=8)),
     ("set", "XMtodivider", dict(copies=2)),
-    ("set", "XMrfssink", dict(w=1, l=4, copies=1)),
     ("replace", "XMrfssink", ["XMrfssink mrfs_gate IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=1 m=1"]),
 ]
-SETS["direct_k4"] = DIRECT + [("set", "XMrfs", dict(copies=4, **SHARED)), ("set", "XMrfsrep", dict(copies=14))]
-SETS["direct_k4_d2"] = SETS["direct_k4"] + [("set", "XMtoload", dict(copies=16)),
-                                            ("set", "XMloadbias", dict(copies=2))]
-SETS["s3a"] = DIRECT + [("set", "XMrfs", dict(copies=8, **SHARED)), ("set", "XMrfsrep", dict(copies=28)),
-                        ("set", "XMtoload", dict(copies=16)), ("set", "XMloadbias", dict(copies=2))]
-SETS["s3b"] = SETS["s3a"] + [("set", "XMs", dict(copies=8)), ("set", "XMoutrep", dict(copies=2))]
-SETS["s3c"] = SETS["s3b"] + [("set", "XMtoload", dict(copies=32)), ("set", "XMloadbias", dict(copies=4))]
-SETS["t1"] = SETS["s3c"] + [("set", "XCfs", dict(w=1, l=1))]
-SETS["t2"] = SETS["t1"] + [("set", "XCout", dict(w=1.6, l=1.6))]
-SETS["t3"] = SETS["t1"] + [("set", "XCout", dict(w=1, l=1))]
-SETS["t4"] = SETS["s3c"] + [("set", "XCout", dict(w=1.6, l=1.6))]
-SETS["t3_bypass"] = SETS["t3"] + [("replace", "XMloadbias", [
-    "XMloadbias load_bias load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=4 m=4",
-    "XCloadbias load_bias VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1"])]
-SETS["t3_d1"] = SETS["t3"] + [("set", "XMtoload", dict(copies=8)), ("set", "XMloadbias", dict(copies=1))]
-SETS["t3_ibias_cap"] = SETS["t3"] + [("replace", "XMref", [
-    "XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=8 m=8",
-    "XCref IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1"])]
-SETS["diag_toload8"] = SETS["t3"] + [("replace", "XMtoload", [
-    "XMtoload load_bias IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=8 m=8",
-    "Idiag load_bias VSS 46n"])]
-SETS["diag_lb1"] = SETS["t3_d1"] + [("replace", "XMloadbias", [
-    "XMloadbias load_bias load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=1 m=1",
-    "XMloadx load_bias VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=3 m=3"])]
-for plate in (4.4, 4.6, 4.7):
-    SETS[f"t3_cpz{plate}"] = SETS["t3"] + [("set", "XCpz", dict(w=plate, l=plate))]
-for copies in (9, 11):
-    SETS[f"t3_n{copies}"] = SETS["t3"] + [("set", "XMpz", dict(copies=copies))]
+K4 = [("set", "XMrfs", dict(copies=4, **SHARED)), ("set", "XMrfsrep", dict(copies=14))]
+K8 = [("set", "XMrfs", dict(copies=8, **SHARED)), ("set", "XMrfsrep", dict(copies=28))]
+LOAD2 = [("set", "XMtoload", dict(copies=16)), ("set", "XMloadbias", dict(copies=2))]
+LOAD4 = [("set", "XMtoload", dict(copies=32)), ("set", "XMloadbias", dict(copies=4))]
+SHAPER8 = [("set", "XMs", dict(copies=8)), ("set", "XMoutrep", dict(copies=2))]
+SMALL_PLATES = [("set", "XCfs", dict(w=1, l=1)), ("set", "XCout", dict(w=1, l=1))]
 
-# SERIES STACKS OF UNITS
-# A stack of two units with a shared gate carries the current of one unit of twice the
-# length, so two stacks of two give one unit's current from four units' area.
-def stack(name, drain, gate, source, bulk, device, w, l, parallel, prefix):
-    middle = f"{prefix}_mid"
-    return [
-        f"{name}a {middle} {gate} {source} {bulk} sky130_fd_pr__{device}_g5v0d10v5 w={w} l={l} nf=1 mult={parallel} m={parallel}",
-        f"{name}b {drain} {gate} {middle} {bulk} sky130_fd_pr__{device}_g5v0d10v5 w={w} l={l} nf=1 mult={parallel} m={parallel}",
-    ]
+SETS["direct_k4"] = (LANDED, DIRECT + K4)
+SETS["direct_k4_load2"] = (LANDED, DIRECT + K4 + LOAD2)
+SETS["direct_k8_load2"] = (LANDED, DIRECT + K8 + LOAD2)
+SETS["direct_k8_load2_shaper8"] = (LANDED, DIRECT + K8 + LOAD2 + SHAPER8)
+SETS["direct_k8_load4_shaper8"] = (LANDED, DIRECT + K8 + LOAD4 + SHAPER8)
+SETS["direct_k8_load4_shaper8_plates"] = (LANDED, DIRECT + K8 + LOAD4 + SHAPER8 + SMALL_PLATES)
+SETS["direct_k8_load1_shaper8_plates"] = (LANDED, DIRECT + K8 + SHAPER8 + SMALL_PLATES)
 
+# STACKED MIRRORS
+SINK_STACK = [("replace", "XMrfssink", stack("XMrfssink", "mrfs_gate", "IBIAS", "VSS", "VSS", "nfet", 1, 4, 2, 2))]
+LOAD_STACK2 = [("replace", "XMloadbias", stack("XMloadbias", "load_bias", "load_bias", "VDD", "VDD", "pfet", 0.42, 8,
+                                              2, 2))]
+LOAD_STACK3 = [("replace", "XMloadbias", stack("XMloadbias", "load_bias", "load_bias", "VDD", "VDD", "pfet", 0.42, 8,
+                                              3, 3))]
+REFERENCE16 = [("set", "XMref", dict(copies=16)), ("set", "XMtoload", dict(copies=16)),
+               ("set", "XMtodivider", dict(copies=4)),
+               ("set", "XMrfssink", dict(copies=4)), ("set", "XMrfssink2", dict(copies=4))]
+STACKED = DIRECT + K8 + SHAPER8 + SMALL_PLATES + SINK_STACK
 
-LOAD_STACK = [("replace", "XMloadbias", stack("XMloadbias", "load_bias", "load_bias", "VDD", "VDD", "pfet", 0.42, 8, 2,
-                                             "load_bias"))]
-SINK_STACK = [("replace", "XMrfssink", stack("XMrfssink", "mrfs_gate", "IBIAS", "VSS", "VSS", "nfet", 1, 4, 2, "rfs_sink"))]
-SETS["s5a"] = SETS["t3_d1"] + LOAD_STACK + SINK_STACK
-SETS["s5b"] = SETS["s5a"] + [
-    ("set", "XMref", dict(copies=16)), ("set", "XMtoload", dict(copies=16)), ("set", "XMtodivider", dict(copies=4)),
-    ("replace", "XMrfssinka", [f"XMrfssinka rfs_sink_mid IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4"]),
-    ("replace", "XMrfssinkb", [f"XMrfssinkb mrfs_gate IBIAS rfs_sink_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 mult=4 m=4"]),
-]
+SETS["stacked_load2"] = (LANDED, STACKED + LOAD_STACK2)
+SETS["stacked_load2_reference16"] = (LANDED, STACKED + LOAD_STACK2 + REFERENCE16)
+STACKED16 = STACKED + LOAD_STACK3 + REFERENCE16 + [("set", "XMtoload", dict(copies=15))]
+SETS["stacked_load3_replica30"] = (LANDED, STACKED16 + [("set", "XMrfsrep", dict(copies=30))])
+SETS["stacked_load3_replica34"] = (LANDED, STACKED16 + [("set", "XMrfsrep", dict(copies=34))])
+SETS["stacked_load3_k10"] = (LANDED, STACKED16 + [("set", "XMrfs", dict(copies=10, **SHARED)),
+                                                  ("set", "XMrfsrep", dict(copies=44))])
+SETS["stacked_load3_shaper12"] = (LANDED, STACKED16 + [("set", "XMrfsrep", dict(copies=34)),
+                                                       ("set", "XMs", dict(copies=12)),
+                                                       ("set", "XMoutrep", dict(copies=3))])
 
-
-def stack3(name, drain, gate, source, bulk, device, w, l, parallel, prefix):
-    return [
-        f"{name}a {prefix}_top {gate} {source} {bulk} sky130_fd_pr__{device}_g5v0d10v5 w={w} l={l} nf=1 mult={parallel} m={parallel}",
-        f"{name}b {prefix}_mid {gate} {prefix}_top {bulk} sky130_fd_pr__{device}_g5v0d10v5 w={w} l={l} nf=1 mult={parallel} m={parallel}",
-        f"{name}c {drain} {gate} {prefix}_mid {bulk} sky130_fd_pr__{device}_g5v0d10v5 w={w} l={l} nf=1 mult={parallel} m={parallel}",
-    ]
-
-
-LOAD_STACK3 = [("replace", "XMloadbiasb", []),
-               ("replace", "XMloadbiasa", stack3("XMloadbias", "load_bias", "load_bias", "VDD", "VDD", "pfet", 0.42, 8, 3,
-                                                 "load_bias"))]
-SETS["s6"] = SETS["s5b"] + LOAD_STACK3 + [("set", "XMtoload", dict(copies=15)), ("set", "XMrfsrep", dict(copies=30))]
-SETS["s6_m28"] = SETS["s5b"] + LOAD_STACK3 + [("set", "XMtoload", dict(copies=15))]
-SETS["s7a"] = SETS["s6"] + [("set", "XMrfsrep", dict(copies=34))]
-SETS["s7b"] = SETS["s6"] + [("set", "XMrfs", dict(copies=10)), ("set", "XMrfsrep", dict(copies=44))]
-SETS["s7c"] = SETS["s7a"] + [("set", "XMs", dict(copies=12)), ("set", "XMoutrep", dict(copies=3))]
-SETS["s7a_cpz4.45"] = SETS["s7a"] + [("set", "XCpz", dict(w=4.45, l=4.45))]
-SETS["s7a_stand4"] = SETS["s7a"] + [
-    ("replace", "XMstand5", []), ("replace", "XMstand6", []), ("replace", "XMstand7", []), ("replace", "XMstand8", []),
-    ("replace", "XMstand4", ["XMstand4 IN feedback_divider standing3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 mult=1 m=1"])]
-SETS["s7a_cout0"] = SETS["s7a"] + [("replace", "XCout", [])]
+# ELEVEN COPIES
+# The committed schematic is the set n11_cpz4.7, with its devices renamed.
 for plate in (4.6, 4.7, 4.8):
-    SETS[f"s8_cpz{plate}"] = SETS["s7a"] + [("set", "XMrfsrep", dict(copies=28)), ("set", "XMpz", dict(copies=11)),
-                                            ("set", "XCpz", dict(w=plate, l=plate))]
-SETS["s9b"] = SETS["s8_cpz4.7"] + [("set", "XMs", dict(copies=12)), ("set", "XMoutrep", dict(copies=3))]
-SETS["s9c"] = SETS["s8_cpz4.7"] + [("set", "XMrfs", dict(copies=10)), ("set", "XMrfsrep", dict(copies=35))]
+    SETS[f"n11_cpz{plate}"] = (LANDED, STACKED16 + [("set", "XMpz", dict(copies=11)),
+                                                   ("set", "XCpz", dict(w=plate, l=plate))])
+SETS["n11_cpz4.7_shaper12"] = (LANDED, SETS["n11_cpz4.7"][1] + [("set", "XMs", dict(copies=12)),
+                                                                ("set", "XMoutrep", dict(copies=3))])
+SETS["n11_cpz4.7_k10"] = (LANDED, SETS["n11_cpz4.7"][1] + [("set", "XMrfs", dict(copies=10, **SHARED)),
+                                                           ("set", "XMrfsrep", dict(copies=35))])
+
+# RETURN ATTEMPTS ON THE COMMITTED SCHEMATIC
 for units in (2, 4):
-    SETS[f"s8_mf{units}"] = SETS["s8_cpz4.7"] + [("set", "XMf", dict(copies=units)),
-                                                 ("set", "XMpz", dict(copies=11 * units)),
-                                                 ("set", "XMreplica", dict(copies=units))]
+    SETS[f"mf{units}"] = ("committed", [("set", "XMf", dict(copies=units)), ("set", "XMpz", dict(copies=11 * units)),
+                                        ("set", "XMreplica", dict(copies=units))])
+SETS["committed"] = ("committed", [])

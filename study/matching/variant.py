@@ -80,10 +80,20 @@ def apply(text, edits):
 
 
 # RUNS
-def write(name, edits, base=SCHEMATIC):
+def base_text(base):
+    """The committed schematic, or the one of an earlier commit."""
+    if base == "committed":
+        return SCHEMATIC.read_text()
+    done = subprocess.run(["git", "show", f"{base}:channel/channel.spice"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise VariantError(f"no schematic at commit {base}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def write(name, edits, base="committed"):
     folder = OUT / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "channel.spice").write_text(apply(Path(base).read_text(), edits))
+    (folder / "channel.spice").write_text(apply(base_text(base), edits))
     (folder / "channel.toml").write_text(CONFIG.format(schematic=(folder / "channel.spice").relative_to(ROOT)))
     return folder
 
@@ -145,8 +155,8 @@ def nominal(folder):
                       signed=signed_return(values)) for run, values in runs.items()}
 
 
-def report(name, edits, count=40, points=True):
-    folder = write(name, edits)
+def report(name, base, edits, count=40, points=True):
+    folder = write(name, edits, base)
     lines = [f"## {name}"]
     if count:
         figures = summary(samples(folder, count))
@@ -175,7 +185,8 @@ def main(argv=None):
     for name in args.names:
         if name not in sets.SETS:
             raise SystemExit(f"variant: no size set {name}")
-        print(report(name, sets.SETS[name], args.samples, not args.no_points), flush=True)
+        base, edits = sets.SETS[name]
+        print(report(name, base, edits, args.samples, not args.no_points), flush=True)
 
 
 
@@ -193,10 +204,10 @@ def slope(returns, copies):
     return (high - low) / (2 * 100 / copies)
 
 
-def sensitivity_k(name, edits, copies=10):
+def sensitivity_k(name, base, edits, copies):
     returns = {}
     for count in (copies - 1, copies, copies + 1):
-        folder = write(f"{name}_n{count}", edits + [("set", "XMpz", {"copies": count})])
+        folder = write(f"{name}_n{count}", edits + [("set", "XMpz", {"copies": count})], base)
         runs = sim(folder, "match", "tt", ["--samples", "0"])
         (values,) = runs.values()
         returns[count] = signed_return(values)
