@@ -25,7 +25,8 @@ def test_committed_values_give_the_sizing_figures(committed):
 def test_loads_follow_their_amplifiers():
     design = scan.changed(sizing.load_design(sizing.ROOT / sizing.DESIGN),
                           {"devices.shaper_finger.current": 60e-9, "devices.preamp_input.current": 400e-9})
-    assert design["devices"]["shaper_load"]["current"] == pytest.approx(4 * 60e-9)
+    fingers = design["devices"]["shaper_finger"]["fingers"]
+    assert design["devices"]["shaper_load"]["current"] == pytest.approx(fingers * 60e-9)
     assert design["devices"]["preamp_load"]["current"] == 400e-9
 
 

@@ -131,6 +131,23 @@ def test_weak_inversion_slew_time_by_hand():
     assert stop - start == pytest.approx(hand, rel=0.03)
 
 
+def test_added_capacitance_matches_a_larger_cfs():
+    """A second calculation of the rank-one update: a constant capacitance added by across is a larger Cfs."""
+    conductance = CFS / 150e-9
+    chain_network = network(gm1=8e-6, gm2=5e-6, co1=5e-15)
+
+    def feedback(out, node):
+        return conductance * (out - node)
+
+    _, added = chain.pulse(lanes(chain_network, 2), feedback, [100, 1000], 1.2e-6, 0.5e-9,
+                           lambda out, node: np.full(out.shape, 3e-15))
+    _, larger = chain.pulse(lanes(network(gm1=8e-6, gm2=5e-6, co1=5e-15, cfs=CFS + 3e-15), 2), feedback,
+                            [100, 1000], 1.2e-6, 0.5e-9)
+    assert np.max(np.abs(added - larger)) < 1e-9 * np.max(np.abs(larger))
+    _, plain = chain.pulse(lanes(chain_network, 2), feedback, [100, 1000], 1.2e-6, 0.5e-9)
+    assert np.max(np.abs(plain - larger)) > 0.05 * np.max(np.abs(larger))
+
+
 def test_divergent_pulse_fails():
     with pytest.raises(ArithmeticError, match="diverged"):
         chain.pulse(lanes(network(), 1), lambda out, node: 1e3 * (out - node), [1000], 20e-9, 1e-9)

@@ -140,6 +140,9 @@ def test_servo_current_just_past_its_tolerance(inputs, error, fails):
     (lambda design: design["devices"]["feedback"].update(bias="mirror"), "bias 'mirror'"),
     (lambda design: design["devices"]["follower"].update(device="nfet"), "a follower must be a pfet"),
     (lambda design: design["devices"]["mrfs"].update(sweep=[1e-11]), "sweep must be"),
+    (lambda design: design["devices"]["mrfs"].update(excursions=[0.01, 0.1]), "the voltages must rise from 0"),
+    (lambda design: design["devices"]["mrfs"].update(excursions=[0, 0.1, 0.1]), "the voltages must rise from 0"),
+    (lambda design: design["devices"]["mrfs"].update(excursions=[0]), "at least two voltages"),
     (lambda design: design["devices"]["preamp_load"].pop("drain"), "preamp_load: drain: None"),
     (lambda design: design["capacitors"]["cf"].update(w="wide"), "cf: w: 'wide'"),
 ])
@@ -181,7 +184,7 @@ def test_reader_gives_floats_and_names(folder):
     tables = characterise.load(folder)
     row = tables["transistors"][0]
     assert isinstance(row["gm_s"], float) and isinstance(row["name"], str)
-    assert set(tables) == {"transistors", "junctions", "capacitors", "mismatch"}
+    assert set(tables) == {"transistors", "junctions", "capacitors", "mismatch", "excursions"}
 
 
 def test_reader_fails_on_a_missing_file(folder):
@@ -239,7 +242,7 @@ def test_failed_corner_writes_no_table(tmp_path, monkeypatch):
     def run_corner(corner, temps, design, models, folder):
         if corner["name"] == "ss":
             raise CharacteriseError("ss failed")
-        return [], [], []
+        return [], [], [], []
 
     monkeypatch.setattr(characterise, "run_corner", run_corner)
     assert characterise.main(["--out", str(tmp_path / "out")]) == 1
@@ -322,7 +325,9 @@ def test_point_against_plain_sources(tmp_path, inputs, tables, name, current):
             "Vsense d dx 0", f"X1 dx g s b {model} {size}", "H1 h 0 Vsense 1",
             f"Vg2 g2 0 {gate!r}", f"Vd2 d2 0 {drain!r} ac 1", f"X2 d2 g2 s b {model} {size}",
             f"Vg3 g3 0 {gate!r}", f"Vd3 d3 0 {source!r}", "Vsense3 d3 d3x 0", f"X3 d3x g3 s b {model} {size}",
-            f"Vg4 g4 0 {gate!r}", f"Vd4 d4 0 {offset!r} ac 1", f"X4 d4 g4 s b {model} {size}"]
+            f"Vg4 g4 0 {gate!r}", f"Vd4 d4 0 {offset!r} ac 1", f"X4 d4 g4 s b {model} {size}",
+            f"Vg5 g5 0 {gate!r}", f"Vd5 d5 0 {offset!r}", f"Vs5 s5 0 {source!r} ac 1", f"Vb5 b5 0 {bulk!r} ac 1",
+            f"X5 d5 g5 s5 b5 {model} {size}"]
     step = 1e-3
 
     def slope(source_name, node, value, sense="Vsense"):
@@ -338,7 +343,7 @@ def test_point_against_plain_sources(tmp_path, inputs, tables, name, current):
     control += ["ac lin 1 1e6 1e6", "let q = abs(imag(i(Vg))) / (2 * pi * 1e6)", 'echo "@hand cgg $&q"',
                 "let q = abs(imag(i(Vg2))) / (2 * pi * 1e6)", 'echo "@hand cgd $&q"',
                 "let q = abs(imag(i(Vg4))) / (2 * pi * 1e6)", 'echo "@hand cgd0 $&q"',
-                "let q = (abs(imag(i(Vd4))) - abs(imag(i(Vg4)))) / (2 * pi * 1e6)", 'echo "@hand cds0 $&q"',
+                "let q = abs(imag(i(Vd5))) / (2 * pi * 1e6)", 'echo "@hand cds0 $&q"',
                 "noise v(h) Vg dec 1 1 1e8", "setplot previous", "let q = vecmin(onoise_spectrum)^2",
                 'echo "@hand white $&q"', "let q = onoise_spectrum[0]^2 - vecmin(onoise_spectrum)^2",
                 'echo "@hand flicker $&q"']
@@ -347,6 +352,20 @@ def test_point_against_plain_sources(tmp_path, inputs, tables, name, current):
              "cgg_f": "cgg", "cgd_f": "cgd", "g0_s": "Vd3", "cgd0_f": "cgd0", "cds0_f": "cds0", "sid_white_a2hz": "white", "sid_1hz_a2hz": "flicker"}
     for column, key in pairs.items():
         assert close(row[column], hand[key], 0.02), (column, row[column], hand[key])
+
+
+@pytest.mark.parametrize("excursion", [0.02, 0.2])
+def test_excursion_against_plain_sources(tmp_path, inputs, tables, excursion):
+    """Drain current of MRfs with its source and bulk raised above the drain and driven, its gate held."""
+    design, corners, _ = inputs
+    device = next(device for device in design["devices"] if device["name"] == "mrfs")
+    row = pick(tables["transistors"], corner="tt", temp_c=27.0, name="mrfs", id_a=pytest.approx(1e-10, rel=1e-3, abs=0))
+    moved = pick(tables["excursions"], corner="tt", temp_c=27.0, name="mrfs", id_a=row["id_a"], excursion_v=excursion)
+    body = ["Vdd vdd 0 3.3", f"Vg g 0 {3.3 - row['vgs_v']!r}", f"Vd d 0 {3.3 - characterise.SMALL_VDS!r}",
+            f"Vs s 0 {3.3 + excursion!r} ac 1", f"X1 d g s s {characterise.MODELS['pfet']} {characterise.geometry(device)}"]
+    control = ["option temp=27", "ac lin 1 1e6 1e6", "let q = imag(i(Vd)) / (2 * pi * 1e6)", 'echo "@hand cds $&q"']
+    hand = simulate(tmp_path, corners["tt"], body, control)
+    assert close(moved["cds_f"], hand["cds"], 0.02)
 
 
 def test_junction_of_a_third_drain(tmp_path, inputs, tables):

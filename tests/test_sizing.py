@@ -91,13 +91,14 @@ def test_committed_design_meets_every_binding_and_design_row(estimated):
 
 
 SHORT_OF_GOAL = ("listed miss: the estimate of the schematic's design is short of its margin goal, while the "
-                 "schematic itself gives {} (doc/channel.md)")
+                 "schematic itself gives {} (pulse deck on the schematic of commit 55b6916)")
 
 
 @pytest.mark.parametrize("name", ["gain", "enc", "active_current", pytest.param(
-    "baseline_return", marks=pytest.mark.xfail(strict=True, reason=SHORT_OF_GOAL.format("1.64 % at ff, 85 C"))),
+    "baseline_return", marks=pytest.mark.xfail(strict=True, reason=SHORT_OF_GOAL.format(
+        "1.72 % at ff, 85 C, a 14 % margin, also short of the goal"))),
     pytest.param("peaking_time", marks=pytest.mark.xfail(strict=True, reason=SHORT_OF_GOAL.format(
-        "113 to 178 ns, 13 ns inside the window")))])
+        "120.1 to 161.1 ns, 20 ns inside the window")))])
 def test_committed_design_reaches_its_margin_goal(estimated, name):
     design, rows, values = estimated
     verdict = next(verdict for verdict in sizing.verdicts(design, rows, values) if verdict.row.name == name)
@@ -153,17 +154,51 @@ def test_branch_currents_follow_the_law_by_hand(estimated):
     entry = by_point(values)[("tt", 85)]
     branches = entry["branches"]
     assert branches["preamp_input"] == pytest.approx(320e-9 * ratio, rel=1e-9)
-    assert branches["shaper_input"] == pytest.approx(4 * 80e-9 * ratio, rel=1e-9)
+    assert branches["shaper_input"] == pytest.approx(8 * 40e-9 * ratio, rel=1e-9)
+    assert branches["out_replica"] == pytest.approx(2 * 40e-9 * ratio, rel=1e-9)
     assert branches["ibias_reference"] == pytest.approx(17.5e-9 * ratio, rel=1e-9)
     assert branches["comparator_tail"] == pytest.approx(50e-9 * ratio, rel=1e-9)
     assert entry["preamp"]["id_a"] == pytest.approx(320e-9 * ratio, rel=1e-9)
-    assert entry["mrfs"]["replica"] == pytest.approx(design["_replica"] * ratio, rel=1e-9)
+    assert entry["mrfs"]["replica"] == pytest.approx(17.5e-9 / 8 * ratio, rel=1e-9)
     ith = by_point(values)[("tt", 27)]["ith"]
     assert branches["ith_input"] == branches["ith_copy_md1"] == ith == entry["ith"]
-    hand = ((320 + 320 + 80 + 0.045 + 0.006 + 2.5 + 0.63 + 0.65 + 5 + 20 + 20 + 50 + 17.5 + 18.2 + 4.6) * 1e-9 * ratio
-            + design["_replica"] * ratio + 2 * ith)
+    hand = ((320 + 320 + 80 + 0.045 + 0.006 + 2.5 + 0.635 + 0.657 + 5 + 20 + 20 + 50 + 17.5 + 17.1 + 4.58 + 17.5 / 8)
+            * 1e-9 * ratio + 2 * ith)
     assert entry["active_current"] == pytest.approx(hand, rel=1e-9)
     assert entry["train_supply"] == pytest.approx(hand + 50e-9 * ratio, rel=1e-9)
+
+
+def test_mrfs_units_by_hand(estimated):
+    """Each of the 8 MRfs units sits at the current of one of the 28 replica units, IBIAS/8 over 28."""
+    design, _, values = estimated
+    table = sizing.Table(TABLES)
+    for point in (("tt", 27), ("ff", -20)):
+        entry = by_point(values)[point]
+        unit = 17.5e-9 / 8 / 28 * sizing.law(design, point[1])
+        row = table.at(point, "mrfs", unit)
+        assert entry["mrfs"]["id_a"] == pytest.approx(unit, rel=1e-9)
+        assert entry["mrfs"]["vgs_v"] == pytest.approx(row["vgs_v"], rel=1e-9)
+        assert entry["mrfs"]["conductance"] == pytest.approx(8 * row["g0_s"], rel=1e-9)
+        assert entry["tau_cr"] == pytest.approx(entry["cfs"] / (8 * row["g0_s"]), rel=1e-9)
+        assert entry["cfs"] - entry["cfs_mim"] - 8 * entry["finger"]["cgd_f"] == pytest.approx(8 * row["cds0_f"],
+                                                                                               rel=1e-9)
+
+
+def test_mrfs_capacitance_against_the_excursion_by_hand(estimated):
+    """The capacitance that MRfs adds across Cfs is zero at rest, follows the table at each excursion, holds its
+    value at rest when OUT falls under the shaper input and its last value beyond the last excursion."""
+    _, _, values = estimated
+    entry = by_point(values)[("tt", 27)]
+    table = sizing.Table(TABLES)
+    voltages, moved = table.moved(("tt", 27), "mrfs", entry["mrfs"]["id_a"])
+    feedback = sizing.Feedback(table, [("tt", 27)], [entry["mrfs"]], [0, 0, 0, 0])
+    out = np.array([0.0, voltages[3], -0.05, 1.0])
+    added = feedback.across(out + 0.01, np.full(4, 0.01))
+    assert added[0] == pytest.approx(0.0, abs=1e-24)
+    assert added[1] == pytest.approx(8 * (moved[3] - moved[0]), rel=1e-9)
+    assert added[2] == pytest.approx(0.0, abs=1e-24)
+    assert added[3] == pytest.approx(8 * (moved[-1] - moved[0]), rel=1e-9)
+    assert moved[0] == pytest.approx(table.at(("tt", 27), "mrfs", entry["mrfs"]["id_a"])["cds0_f"], rel=1e-9)
 
 
 def test_preamplifier_gm_against_a_second_simulation(tmp_path, estimated):
@@ -200,9 +235,9 @@ def test_preamplifier_gm_against_a_second_simulation(tmp_path, estimated):
 def test_supply_just_past_its_limit_fails_that_point_only():
     rows, _ = sizing.load_limits(LIMITS)
     row = next(row for row in rows if row.name == "active_current")
-    design = {"ibias": {"current": 20e-9, "ptat_share": 1.0}, "dout_driver_train": 50e-9,
-              "devices": {"preamp_input": {"current": 300e-9}, "shaper_finger": {"fingers": 4, "current": 80e-9}},
-              "branches": {"preamp_input": "preamp_input", "shaper_input": "shaper_input", "out_replica": "shaper_finger",
+    design = {"ibias": {"current": 20e-9, "ptat_share": 1.0}, "dout_driver_train": 50e-9, "out_replica_fingers": 2,
+              "devices": {"preamp_input": {"current": 300e-9}, "shaper_finger": {"fingers": 8, "current": 40e-9}},
+              "branches": {"preamp_input": "preamp_input", "shaper_input": "shaper_input", "out_replica": "out_replica",
                            "mrfs_replica": "mrfs_replica", "ibias_reference": "ibias", "tail": 50e-9,
                            "ith_input": "ith", "ith_copy_md1": "ith"}}
     points = [("tt", 85), ("ff", 85)]
@@ -239,11 +274,18 @@ def test_mean_train_current_and_its_shift_by_hand(estimated):
     assert entry["train_shift"] == pytest.approx(0.0258649 * math.log(1 + mean / carried), rel=1e-3)
 
 
-def test_small_pulse_integration_agrees_with_the_linear_network(estimated):
+@pytest.mark.parametrize("electrons, gain, peaking", [(1, 0.01, 0.01), pytest.param(100, 0.03, 0.05, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: the capacitance that MRfs adds across Cfs falls by about 40 % at the "
+                        "15 mV peak of a 100 e- pulse, so the integration gives about 6 % more than the linear network"))])
+def test_small_pulse_integration_agrees_with_the_linear_network(estimated, electrons, gain, peaking):
     _, _, values = estimated
     entry = by_point(values)[("tt", 27)]
-    assert entry["small_gain"] == pytest.approx(entry["linear_gain"], rel=0.03)
-    assert entry["small_peaking"] == pytest.approx(entry["linear_peaking"], rel=0.05)
+    feedback = sizing.Feedback(sizing.Table(TABLES), [("tt", 27)], [entry["mrfs"]])
+    times, trace = chain.pulse(sizing.lane_network([entry]), feedback, [electrons], sizing.LONG_END, sizing.STEP,
+                               feedback.across)
+    height, when = chain.peak(times, trace)
+    assert height[0] / electrons == pytest.approx(entry["linear_gain"], rel=gain)
+    assert when[0] == pytest.approx(entry["linear_peaking"], rel=peaking)
 
 
 def test_lcapy_agrees_with_the_network(estimated):
@@ -358,6 +400,14 @@ def write_design(tmp_path, change):
     (lambda design: design["branches"].pop("ith_input"), "must count ith twice"),
     (lambda design: design["branches"].update(load_bias="ibias"), "must count ibias once"),
     (lambda design: design.update(mrfs_bias="ptat"), "mrfs_bias: the MRfs replica is divided from IBIAS"),
+    (lambda design: design.update(mrfs_replica_w=0.42), "mrfs_replica_w: the replica is mrfs_replica.fingers units"),
+    (lambda design: design.pop("mrfs_replica"), "missing key mrfs_replica"),
+    (lambda design: design["mrfs_replica"].update(fingers=0), "mrfs_replica.fingers: 0 is not a whole number"),
+    (lambda design: design["mrfs_replica"].update(ibias_share=0), "mrfs_replica.ibias_share: 0 is not a share"),
+    (lambda design: design["mrfs_replica"].update(ibias_share=1.5), "mrfs_replica.ibias_share: 1.5 is not a share"),
+    (lambda design: design["mrfs_replica"].update(width=0.42), "mrfs_replica: unknown key width"),
+    (lambda design: design["devices"]["mrfs"].pop("fingers"), "devices.mrfs.fingers: None is not a whole number"),
+    (lambda design: design.pop("out_replica_fingers"), "out_replica_fingers: None is not a whole number"),
     (lambda design: design.pop("ibias"), "missing key ibias"),
     (lambda design: design.update(ibias="ptat"), "ibias is not a mapping"),
     (lambda design: design["ibias"].pop("ptat_share"), r"ibias.ptat_share: None is not a share"),

@@ -188,22 +188,38 @@ def network_enc(network, feedback, frequency, sources, gain):
 
 
 # LARGE-SIGNAL PULSE
-def pulse(network, feedback, electrons, end, step):
+def pulse(network, feedback, electrons, end, step, across=None):
     """OUT excursion of a charge into IN in every lane, from a fixed-step RK4 of the four nodes.
 
-    feedback(out, node) gives the MRfs current from OUT into the shaper input for the excursions of both."""
+    feedback(out, node) gives the MRfs current from OUT into the shaper input for the excursions of both, and
+    across(out, node), if given, the capacitance that MRfs adds between them over the network's own cfs."""
     capacitance = network.capacitance()
     inverse = np.linalg.inv(capacitance)
     conductance = network.conductance()
     state = network.injected(np.asarray(electrons, dtype=float) * Q)
     count = int(round(end / step))
+    link = np.zeros(4)
+    link[NODE], link[OUT] = 1.0, -1.0
+    spread = np.einsum("lij,j->li", inverse, link)
+    weight = spread[:, NODE] - spread[:, OUT]
+    if across is not None:
+        rest = across(np.zeros(len(state)), np.zeros(len(state)))
+        charge = np.zeros_like(state)
+        charge[:, IN] = np.asarray(electrons, dtype=float) * Q
+        state = np.linalg.solve(capacitance + rest[:, None, None] * np.outer(link, link), charge[..., None])[..., 0]
 
     def slope(voltages):
         current = np.einsum("lij,lj->li", conductance, voltages)
         mrfs = feedback(voltages[:, OUT], voltages[:, NODE])
         current[:, NODE] -= mrfs
         current[:, OUT] += mrfs
-        return -np.einsum("lij,lj->li", inverse, current)
+        change = -np.einsum("lij,lj->li", inverse, current)
+        if across is not None:
+            # the added capacitance is a rank-one change of the capacitance matrix, so its inverse is
+            # updated by Sherman-Morrison instead of solving every lane at every stage
+            extra = across(voltages[:, OUT], voltages[:, NODE])
+            change -= (extra * (change[:, NODE] - change[:, OUT]) / (1 + extra * weight))[:, None] * spread
+        return change
 
     times = np.arange(count + 1) * step
     trace = np.zeros((count + 1, state.shape[0]))

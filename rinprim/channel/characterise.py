@@ -33,7 +33,9 @@ SERVO_CAPACITANCE = 1.0
 # of the 10 fA point, so it is a thousand times larger.
 SERVO_LEAK = 1e18
 CURRENT_TOLERANCE = 1e-3
-SMALL_VDS = 0.01
+# MRfs carries the Mpz current, about a tenth of its channel current, and so stands 2.6 to
+# 3.3 mV from zero. Its capacitances change steeply there, so they are read at 3 mV.
+SMALL_VDS = 0.003
 CHECK_TOLERANCE = 1e-6
 
 # Junction instances at minimum width with large drains. The kit counts the
@@ -51,6 +53,7 @@ TABLE_COLUMNS = {
     "junctions": ["corner", "temp_c", "device", "area_f_um2", "perimeter_f_um"],
     "capacitors": ["corner", "temp_c", "name", "w_um", "l_um", "c_f"],
     "mismatch": ["device", "avt_v_um"],
+    "excursions": ["corner", "temp_c", "name", "id_a", "excursion_v", "cds_f"],
 }
 TEXT_COLUMNS = {"corner", "name", "device", "bias"}
 OPERATING_POINT = {"gm_s": "gm", "gds_s": "gds", "gmb_s": "gmbs", "vdsat_v": "vdsat"}
@@ -87,6 +90,18 @@ def number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise CharacteriseError(f"{where}: {value!r} is not a positive number")
     return float(value)
+
+
+def excursions(values, where):
+    """Source excursions in V, rising from 0."""
+    if not isinstance(values, list) or len(values) < 2:
+        raise CharacteriseError(f"{where}: give a list of at least two voltages")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CharacteriseError(f"{where}: {value!r} is not a voltage")
+    if values[0] != 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise CharacteriseError(f"{where}: the voltages must rise from 0")
+    return [float(value) for value in values]
 
 
 def read_design(path):
@@ -131,6 +146,8 @@ def read_design(path):
             entry["drain"] = number(values.get("drain"), f"{where}: drain")
         if bias == "follower":
             entry["gate"] = number(values.get("gate"), f"{where}: gate")
+        if "excursions" in values:
+            entry["excursions"] = excursions(values["excursions"], f"{where}: excursions")
         devices.append(entry)
     if not devices:
         raise CharacteriseError(f"{path}: no device has a bias and a sweep")
@@ -274,14 +291,31 @@ def device_lines(device):
 
     # COPIES NEAR ZERO DRAIN-SOURCE VOLTAGE
     # The first copy has its drain driven about its source, so its in-phase current is the channel conductance.
-    # The kit's charge model swaps drain and source at exactly zero volts, so the capacitances are read on a
-    # second copy whose drain sits SMALL_VDS from the source in the normal sense.
+    # The kit's charge model swaps drain and source at exactly zero volts, so the capacitances are read on
+    # copies whose drain sits SMALL_VDS from the source in the normal sense. The charge model is not
+    # reciprocal there. In MRfs a moving source and bulk put about three times as much charge on the drain
+    # as a moving drain puts on the source, and the first is what OUT puts on the shaper input. The
+    # drain-to-source-and-bulk capacitance is therefore read on a third copy whose source and bulk are driven.
     offset = SMALL_VDS if nfet else -SMALL_VDS
     lines += [f"V{name}_g0 {name}_d0 {copy_source} dc 0 ac 1",
               f"X{name}_g0 {name}_d0 {name}_eg {copy_source} {bulk} {model} {geometry(device)}",
               f"V{name}_c0 {name}_dc0 {copy_source} dc {offset!r} ac 1",
               f"V{name}_c0_gate {name}_eg {name}_c0g dc 0",
-              f"X{name}_c0 {name}_dc0 {name}_c0g {copy_source} {bulk} {model} {geometry(device)}"]
+              f"X{name}_c0 {name}_dc0 {name}_c0g {copy_source} {bulk} {model} {geometry(device)}",
+              f"V{name}_s0 {name}_ss0 {copy_source} dc 0 ac 1",
+              f"V{name}_s0_bulk {name}_bs0 {bulk} dc 0 ac 1",
+              f"V{name}_s0_drain {name}_ds0 {copy_source} dc {offset!r}",
+              f"X{name}_s0 {name}_ds0 {name}_eg {name}_ss0 {name}_bs0 {model} {geometry(device)}"]
+
+    # COPIES AT EACH SOURCE EXCURSION
+    # The same reading with the source and bulk moved away from the drain, as OUT moves MRfs during a pulse.
+    sense = 1 if nfet else -1
+    for index, excursion in enumerate(device.get("excursions", [])):
+        lines += [f"V{name}_x{index} {name}_sx{index} {copy_source} dc {-sense * excursion!r} ac 1",
+                  f"V{name}_x{index}_bulk {name}_bx{index} {bulk} dc {-sense * excursion!r} ac 1",
+                  f"V{name}_x{index}_drain {name}_dx{index} {copy_source} dc {offset!r}",
+                  f"X{name}_x{index} {name}_dx{index} {name}_eg {name}_sx{index} {name}_bx{index} {model} "
+                  f"{geometry(device)}"]
     return lines
 
 
@@ -376,8 +410,9 @@ def deck(corner, temps, design, models):
                 measures.echo(tag(key, "cgd_f"), f"abs(imag(i(V{name}_cgd))) / {omega!r}")
                 measures.echo(tag(key, "g0_s"), f"abs(real(i(V{name}_g0)))")
                 measures.echo(tag(key, "cgd0_f"), f"abs(imag(i(V{name}_c0_gate))) / {omega!r}")
-                measures.echo(tag(key, "cds0_f"),
-                              f"(abs(imag(i(V{name}_c0))) - abs(imag(i(V{name}_c0_gate)))) / {omega!r}")
+                measures.echo(tag(key, "cds0_f"), f"abs(imag(i(V{name}_s0_drain))) / {omega!r}")
+                for index in range(len(device.get("excursions", []))):
+                    measures.echo(tag(key, "excursion", index), f"imag(i(V{name}_x{index}_drain)) / {omega!r}")
             if step == 0:
                 for capacitor in capacitors:
                     measures.echo(tag(temp, "capacitor", capacitor["name"]),
@@ -441,7 +476,7 @@ def noise_figures(white, low, high, where):
 
 def rows_of(corner, temps, design, values):
     """Table rows of one corner from its echoed values."""
-    transistors, junctions, capacitors = [], [], []
+    transistors, junctions, capacitors, moved = [], [], [], []
     for temp in temps:
         for device in design["devices"]:
             for step, current in enumerate(device["currents"]):
@@ -461,6 +496,9 @@ def rows_of(corner, temps, design, values):
                 row["sid_white_a2hz"], row["sid_1hz_a2hz"], row["flicker_slope"] = noise_figures(
                     values[tag(key, "white")], low, high, where)
                 transistors.append(row)
+                for index, excursion in enumerate(device.get("excursions", [])):
+                    moved.append({"corner": corner, "temp_c": temp, "name": device["name"], "id_a": row["id_a"],
+                                  "excursion_v": excursion, "cds_f": values[tag(key, "excursion", index)]})
 
         for device in MODELS:
             (area1, perimeter1), (area2, perimeter2) = JUNCTION_DRAINS
@@ -473,7 +511,7 @@ def rows_of(corner, temps, design, values):
         for capacitor in design["capacitors"]:
             capacitors.append({"corner": corner, "temp_c": temp, "name": capacitor["name"], "w_um": capacitor["w"],
                                "l_um": capacitor["l"], "c_f": values[tag(temp, "capacitor", capacitor["name"])]})
-    return transistors, junctions, capacitors
+    return transistors, junctions, capacitors, moved
 
 
 def run_corner(corner, temps, design, models, folder):
@@ -509,6 +547,7 @@ def characterise(root=ROOT, jobs=3):
         "junctions": [row for result in results for row in result[1]],
         "capacitors": [row for result in results for row in result[2]],
         "mismatch": mismatch(models),
+        "excursions": [row for result in results for row in result[3]],
     }
 
 

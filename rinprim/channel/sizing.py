@@ -25,7 +25,6 @@ RETURN_STOP = 5.0e-6
 RETURN_SHARE = 0.02
 SEARCH = 200
 NOISE_POINTS = 3000
-REPLICA_STEPS = 8
 REFERENCE_TEMP = 27                 # IBIAS takes its stated value here, and ITH is calibrated here
 BASELINE_RISE = (33, 55)            # mV, rise of the baseline reference at the 1 MHz train
 NOT_ESTIMATED = {
@@ -49,20 +48,27 @@ class DesignError(Exception):
 
 
 # DESIGN
-DEVICE_KEYS = {"device", "w", "l", "current", "bias", "sweep", "drain", "gate", "ad", "pd", "fingers"}
+DEVICE_KEYS = {"device", "w", "l", "current", "bias", "sweep", "drain", "gate", "ad", "pd", "fingers", "excursions"}
 NEEDED_DEVICES = ("preamp_input", "preamp_load", "feedback", "shaper_finger", "shaper_load", "mrfs", "follower",
                   "comparator")
 NEEDED_CAPACITORS = ("cf", "cpz", "cfs")
 NEEDED_PARASITICS = ("preamp_input", "preamp_output", "shaper_input", "out")
 MARGIN_KEYS = ("gain", "enc", "baseline_return", "active_current", "peaking_time")
-BRANCH_NAMES = ("preamp_input", "shaper_input", "shaper_finger", "mrfs_replica", "ibias", "ith")
+BRANCH_NAMES = ("preamp_input", "shaper_input", "out_replica", "mrfs_replica", "ibias", "ith")
 LAW_KEYS = {"current", "ptat_share"}
+REPLICA_KEYS = {"fingers", "ibias_share"}
 
 
 def _positive(path, key, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise DesignError(f"{path}: {key}: {value!r} is not a positive number")
     return float(value)
+
+
+def _count(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"{path}: {key}: {value!r} is not a whole number of at least 1")
+    return value
 
 
 def _section(path, design, key):
@@ -101,9 +107,9 @@ def load_design(path):
             _positive(path, f"devices.{name}.{key}", entry.get(key))
     for name in ("preamp_input", "preamp_load", "shaper_finger", "shaper_load", "follower"):
         _positive(path, f"devices.{name}.current", devices[name].get("current"))
-    fingers = devices["shaper_finger"].get("fingers")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise DesignError(f"{path}: devices.shaper_finger.fingers: {fingers!r} is not a whole number of at least 1")
+    fingers = _count(path, "devices.shaper_finger.fingers", devices["shaper_finger"].get("fingers"))
+    _count(path, "devices.mrfs.fingers", devices["mrfs"].get("fingers"))
+    _count(path, "out_replica_fingers", design.get("out_replica_fingers"))
     for name in ("feedback", "mrfs"):
         for key in ("ad", "pd"):
             _positive(path, f"devices.{name}.{key}", devices[name].get(key))
@@ -118,12 +124,22 @@ def load_design(path):
         value = parasitics.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
             raise DesignError(f"{path}: parasitics.{name}: {value!r} is not a capacitance")
-    copies = design.get("pole_zero_copies")
-    if isinstance(copies, bool) or not isinstance(copies, int) or copies < 1:
-        raise DesignError(f"{path}: pole_zero_copies: {copies!r} is not a whole number of at least 1")
-    for key in ("supply", "cr_constant", "mrfs_replica_w", "threshold_e", "threshold_sigma_budget_e",
+    _count(path, "pole_zero_copies", design.get("pole_zero_copies"))
+    for key in ("supply", "cr_constant", "threshold_e", "threshold_sigma_budget_e",
                 "follower_current", "dout_driver_train", "feedback_current"):
         _positive(path, key, design.get(key))
+    if "mrfs_replica_w" in design:
+        raise DesignError(f"{path}: mrfs_replica_w: the replica is mrfs_replica.fingers units of the MRfs "
+                          "geometry, so the key must go")
+    replica = _section(path, design, "mrfs_replica")
+    unknown = set(replica) - REPLICA_KEYS
+    if unknown:
+        raise DesignError(f"{path}: mrfs_replica: unknown key {sorted(unknown)[0]}")
+    _count(path, "mrfs_replica.fingers", replica.get("fingers"))
+    share = replica.get("ibias_share")
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 < share <= 1:
+        raise DesignError(f"{path}: mrfs_replica.ibias_share: {share!r} is not a share of IBIAS above 0 and "
+                          "at most 1")
     bias = _section(path, design, "ibias")
     unknown = set(bias) - LAW_KEYS
     if unknown:
@@ -209,6 +225,7 @@ class Table:
             raise DesignError(f"device table: {error}") from None
         self.transistors, self.junctions = tables["transistors"], tables["junctions"]
         self.capacitors, self.mismatch = tables["capacitors"], tables["mismatch"]
+        self.excursions = tables["excursions"]
 
     def curve(self, point, name):
         corner, temp = point
@@ -236,6 +253,26 @@ class Table:
                     values[key] = float(np.exp(np.interp(math.log(current), x, np.log(column))))
         values["id_a"] = current
         return values
+
+    def moved(self, point, name, current):
+        """Source excursions and the drain-to-source-and-bulk capacitance at each, interpolated in log current."""
+        rows = [row for row in self.excursions
+                if row["corner"] == point[0] and row["temp_c"] == point[1] and row["name"] == name]
+        if not rows:
+            raise DesignError(f"device table: no source excursions of {name} at {point[0]}, {point[1]} C; "
+                              f"give devices.{name}.excursions and rerun python3 -m rinprim.channel.characterise")
+        steps = sorted({row["id_a"] for row in rows})
+        voltages = sorted({row["excursion_v"] for row in rows})
+        if not steps[0] * (1 - 1e-6) <= current <= steps[-1] * (1 + 1e-6):
+            raise DesignError(f"device table: {name} at {current:.4g} A is outside its excursion steps "
+                              f"({steps[0]:.4g} to {steps[-1]:.4g} A) at {point[0]}, {point[1]} C")
+        grid = {(row["id_a"], row["excursion_v"]): row["cds_f"] for row in rows}
+        if len(grid) != len(steps) * len(voltages):
+            raise DesignError(f"device table: the source excursions of {name} at {point[0]}, {point[1]} C "
+                              "are not the same at every current")
+        x = np.log(steps)
+        return np.array(voltages), np.array([np.interp(math.log(current), x, [grid[(step, voltage)] for step in steps])
+                                             for voltage in voltages])
 
     def junction(self, point, device):
         for row in self.junctions:
@@ -312,18 +349,18 @@ def constants(design, table, point, cf_scale=1.0):
     transfer1 = gain1 * cf / (ci1 + cf * (1 + gain1))
     tau1 = (ci1 * co1 + cf * (ci1 + co1)) / (preamp["gm_s"] * cf)
 
-    # MRfs at the replica current
+    # MRfs at the replica's gate-source voltage
     mrfs = mrfs_bias(design, table, point)
 
-    # shaper, with MRfs near zero drain-source voltage: its drain-to-well capacitance (junction included) lies
-    # across Cfs, and its channel splits its gate capacitance between OUT and the shaper input
+    # shaper, with MRfs near zero drain-source voltage: the charge that a moving OUT puts on its drain (junction
+    # included) lies across Cfs, and its channel splits its gate capacitance between OUT and the shaper input
     gm2 = fingers * finger["gm_s"]
     go2 = fingers * finger["gds_s"] + shaper_load["gds_s"]
-    cfs = cfs_mim + fingers * finger["cgd_f"] + mrfs["cds0_f"]
-    ci2 = (cpz + fingers * (finger["cgg_f"] - finger["cgd_f"]) + copies * feedback_junction + mrfs["cgd0_f"]
+    cfs = cfs_mim + fingers * finger["cgd_f"] + mrfs["across"]
+    ci2 = (cpz + fingers * (finger["cgg_f"] - finger["cgd_f"]) + copies * feedback_junction + mrfs["gate"]
            + parasitics["shaper_input"])
     co2 = (cout + parasitics["out"] + fingers * finger["cdb_f"] + shaper_load["cdb_f"] + shaper_load["cgd_f"]
-           + mrfs["cgd0_f"])
+           + mrfs["gate"])
     gain2 = gm2 / go2
     transfer2 = gain2 * cfs / (ci2 + cfs * (1 + gain2))
     tau2 = (ci2 * co2 + cfs * (ci2 + co2)) / (gm2 * cfs)
@@ -335,7 +372,7 @@ def constants(design, table, point, cf_scale=1.0):
     return {
         "network": network,
         "point": point, "cf_mim": cf_mim, "cf": cf, "cpz": cpz, "cfs_mim": cfs_mim, "cfs": cfs,
-        "mrfs_across": mrfs["cds0_f"], "ci1": ci1, "co1": co1, "ci2": ci2, "co2": co2,
+        "mrfs_across": mrfs["across"], "ci1": ci1, "co1": co1, "ci2": ci2, "co2": co2,
         "gain1": gain1, "gain2": gain2, "transfer1": transfer1, "transfer2": transfer2,
         "tau1": tau1, "tau2": tau2, "tau_cr": tau_cr, "gm1": preamp["gm_s"], "gm2": gm2, "go2": go2,
         "go1": preamp["gds_s"] + load["gds_s"],
@@ -351,27 +388,25 @@ def feedback_current(design, temp_c, leakage=None):
     return leakage + design["feedback_current"] * law(design, temp_c)
 
 
-def replica_current(design, table, reference):
-    """Replica current that gives the CR constant at the reference point.
-
-    The MRfs capacitance across Cfs depends on its current, so the current is found by a few fixed-point steps."""
-    devices = design["devices"]
-    finger = table.at(reference, "shaper_finger", law(design, reference[1]) * devices["shaper_finger"]["current"])
-    fixed = table.capacitor(reference, "cfs") + devices["shaper_finger"]["fingers"] * finger["cgd_f"]
-    rows = table.curve(reference, "mrfs")
-    current = inverse(rows, "g0_s", fixed / design["cr_constant"])
-    for _ in range(REPLICA_STEPS):
-        across = table.at(reference, "mrfs", current)["cds0_f"]
-        current = inverse(rows, "g0_s", (fixed + across) / design["cr_constant"])
-    return current * design["mrfs_replica_w"] / devices["mrfs"]["w"] / law(design, reference[1])
+def replica_current(design):
+    """MRfs replica current at 27 C, the share of IBIAS that its sink mirrors from the reference."""
+    return design["ibias"]["current"] * design["mrfs_replica"]["ibias_share"]
 
 
 def mrfs_bias(design, table, point):
-    """MRfs at its replica's current, which is divided from IBIAS and so follows its law."""
+    """One MRfs unit at the gate-source voltage of one replica unit, and the totals of MRfs's units.
+
+    The replica and MRfs are units of the same geometry, so each MRfs unit is read at the replica current over
+    the replica's units. The table's unit carries the shared drain of MRfs. The replica's whole drains add
+    junction capacitance and leakage on the gate node only."""
     replica = design["_replica"] * law(design, point[1])
-    current = replica * design["devices"]["mrfs"]["w"] / design["mrfs_replica_w"]
+    units = design["devices"]["mrfs"]["fingers"]
+    current = replica / design["mrfs_replica"]["fingers"]
     values = table.at(point, "mrfs", current)
-    values.update(replica=replica, slope=values["g0_s"] / values["gm_s"], conductance=values["g0_s"])
+    excursion, moved = table.moved(point, "mrfs", current)
+    values.update(replica=replica, units=units, slope=values["g0_s"] / values["gm_s"],
+                  conductance=units * values["g0_s"], across=units * values["cds0_f"], gate=units * values["cgd0_f"],
+                  excursion=excursion, moved=units * moved)
     return values
 
 
@@ -381,7 +416,8 @@ class Feedback:
 
     The forward current is the saturated diode curve at the gate-source voltage of the moved OUT, and the reverse
     current the same curve n times the drain-source voltage lower, as in weak inversion with the n-well on the
-    source. n is the measured zero-bias conductance over gm, so the small-signal resistance is the kit's own."""
+    source. n is the measured zero-bias conductance over gm, so the small-signal resistance is the kit's own.
+    The curve is that of one unit, and MRfs carries it in each of its units."""
 
     def __init__(self, table, points, mrfs, lanes=None):
         lanes = np.arange(len(points)) if lanes is None else np.asarray(lanes)
@@ -401,6 +437,11 @@ class Feedback:
         self.rows = lanes
         self.bias = np.array([values["vgs_v"] for values in mrfs])[lanes]
         self.slope = np.array([values["slope"] for values in mrfs])[lanes]
+        self.units = np.array([values["units"] for values in mrfs])[lanes]
+        self.excursion = mrfs[0]["excursion"]
+        if any(not np.array_equal(values["excursion"], self.excursion) for values in mrfs):
+            raise DesignError("device table: the source excursions of mrfs differ between the points")
+        self.moved = np.array([values["moved"] - values["moved"][0] for values in mrfs])[lanes]
 
     def saturated(self, vgs):
         position = np.clip((vgs - self.start) / self.step, 0, self.log_current.shape[1] - 1.001)
@@ -408,12 +449,22 @@ class Feedback:
         fraction = position - index
         log_id = (self.log_current[self.rows, index] * (1 - fraction)
                   + self.log_current[self.rows, index + 1] * fraction)
-        return np.exp(log_id)
+        return self.units * np.exp(log_id)
 
     def __call__(self, out, node):
         forward = self.saturated(self.bias + out)
         reverse = self.saturated(self.bias + out - self.slope * (out - node))
         return forward - reverse
+
+    def across(self, out, node):
+        """Capacitance that MRfs adds between the shaper input and OUT over its value at rest.
+
+        OUT under the shaper input holds the value at rest, and beyond the last excursion the last value."""
+        position = np.interp(out - node, self.excursion, np.arange(len(self.excursion)))
+        index = np.minimum(position.astype(int), len(self.excursion) - 2)
+        fraction = position - index
+        lanes = np.arange(len(index))
+        return self.moved[lanes, index] * (1 - fraction) + self.moved[lanes, index + 1] * fraction
 
 
 def lane_network(values):
@@ -461,7 +512,7 @@ def enc(design, values, gain):
 def estimate(design, table, points):
     """Every figure at every point, with the constants behind them."""
     reference = next((point for point in points if point[1] == 27 and point[0] == "tt"), points[0])
-    design = dict(design, _replica=replica_current(design, table, reference))
+    design = dict(design, _replica=replica_current(design))
     values = [constants(design, table, point) for point in points]
     doubled = [constants(design, table, point, cf_scale=2.0) for point in points]
     feedback = Feedback(table, points, [entry["mrfs"] for entry in values])
@@ -490,7 +541,8 @@ def estimate(design, table, points):
     lanes += [(1000, index, doubled[index]) for index in range(len(points))]
     pulses = Feedback(table, points, [entry["mrfs"] for entry in values], [index for _, index, _ in lanes])
     electrons = np.array([charge for charge, _, _ in lanes], dtype=float)
-    times, trace = chain.pulse(lane_network([entry for _, _, entry in lanes]), pulses, electrons, LONG_END, STEP)
+    times, trace = chain.pulse(lane_network([entry for _, _, entry in lanes]), pulses, electrons, LONG_END, STEP,
+                               pulses.across)
     height, when = chain.peak(times, trace)
     deviation, last = chain.settle(times, trace, RETURN_SHARE, RETURN_START, RETURN_STOP)
     count = len(points)
@@ -608,7 +660,7 @@ def supply(design, values):
         named = {
             "preamp_input": scale * devices["preamp_input"]["current"],
             "shaper_input": scale * finger["fingers"] * finger["current"],
-            "shaper_finger": scale * finger["current"],
+            "out_replica": scale * design["out_replica_fingers"] * finger["current"],
             "mrfs_replica": entry["mrfs"]["replica"],
             "ibias": scale * design["ibias"]["current"],
             "ith": entry["ith"],
@@ -751,6 +803,12 @@ def margin_text(verdict):
     return f"{100 * verdict.margin:.0f} %"
 
 
+def moved(entry, excursion):
+    """Capacitance that MRfs adds across Cfs with OUT the excursion above the shaper input."""
+    mrfs = entry["mrfs"]
+    return mrfs["across"] + float(np.interp(excursion, mrfs["excursion"], mrfs["moved"])) - mrfs["moved"][0]
+
+
 def row_named(rows, name):
     for row in rows:
         if row.name == name:
@@ -823,9 +881,16 @@ def report(design, rows, values):
         f"- Pole-zero copies: {design['pole_zero_copies']} drawn, Cpz over the effective Cf is {matched:.2f} at "
         f"{where(tt['point'])} ({min(e['cpz'] / e['cf'] for e in values):.2f} to "
         f"{max(e['cpz'] / e['cf'] for e in values):.2f} over the points).",
-        f"- MRfs replica current: {design['_replica'] * 1e9:.3f} nA at {REFERENCE_TEMP} C, following the law of "
-        f"IBIAS ({min(e['mrfs']['replica'] for e in values) * 1e9:.3f} to "
-        f"{max(e['mrfs']['replica'] for e in values) * 1e9:.3f} nA).",
+        f"- MRfs replica current: {design['_replica'] * 1e9:.3f} nA at {REFERENCE_TEMP} C, "
+        f"{design['mrfs_replica']['ibias_share']:g} of IBIAS, following its law "
+        f"({min(e['mrfs']['replica'] for e in values) * 1e9:.3f} to "
+        f"{max(e['mrfs']['replica'] for e in values) * 1e9:.3f} nA). Each of the {tt['mrfs']['units']} MRfs units "
+        f"is read at the current of one of the {design['mrfs_replica']['fingers']} replica units, "
+        f"{tt['mrfs']['id_a'] * 1e12:.1f} pA at {where(tt['point'])}.",
+        f"- MRfs adds {tt['mrfs_across'] * 1e15:.2f} fF across Cfs at rest at {where(tt['point'])} "
+        f"({min(e['mrfs_across'] for e in values) * 1e15:.2f} to {max(e['mrfs_across'] for e in values) * 1e15:.2f} fF "
+        f"over the points), and {round(moved(tt, tt['gain'] * 1000) * 1e15, 2) + 0.0:.2f} fF with OUT "
+        f"{tt['gain'] * 1000 * 1e3:.0f} mV above the shaper input at its 1000 e- peak.",
         f"- ITH calibrated at {REFERENCE_TEMP} C for {design['threshold_e']:g} e- and held at every temperature: "
         f"{calibrated}. Threshold {min(e['threshold_e'] for e in values):.0f} to "
         f"{max(e['threshold_e'] for e in values):.0f} e- ({min(e['threshold_mv'] for e in values):.1f} to "
