@@ -76,9 +76,9 @@ XMrfs shaper_in mrfs_gate OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.0
 
 * MRFS GATE
 * Two shaper fingers at the shaper's finger current copy the OUT baseline. The MRfs
-* replica is 28 units at 2.19 nA, so each unit carries two sevenths of the current of an
-* MRfs unit at the same gate-source voltage. Its sink is four stacks of two reference
-* fingers, half a finger's current.
+* replica is 28 units of the MRfs geometry, so the eight MRfs units at its gate-source
+* voltage carry two sevenths of the replica current. Its sink is four stacks of two
+* reference fingers, the W/L of two fingers, so it carries IBIAS / 8 (2.19 nA at 27 C).
 XMoutrep out_replica out_replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 mult=2 m=2
 XMoutfeed out_replica load_bias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 mult=4 m=4
 XMrfsrep mrfs_gate mrfs_gate out_replica out_replica sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.151 pd=1.56 as=0.151 ps=1.56 nf=1 mult=28 m=28

@@ -112,3 +112,12 @@ for units in (2, 4):
     SETS[f"mf{units}"] = ("committed", [("set", "XMf", dict(copies=units)), ("set", "XMpz", dict(copies=11 * units)),
                                         ("set", "XMreplica", dict(copies=units))])
 SETS["committed"] = ("committed", [])
+SETS["mf2_cpz4.6"] = ("committed", SETS["mf2"][1] + [("set", "XCpz", dict(w=4.6, l=4.6))])
+SETS["short_cr"] = ("committed", [("set", "XMrfsrep", dict(copies=20)), ("set", "XMtoload", dict(copies=12))])
+SETS["small_cf"] = ("committed", [("set", "XCf", dict(w=1, l=1)), ("set", "XCpz", dict(w=4.47, l=4.47))])
+
+# PLANTED FAULTS ON THE COMMITTED SCHEMATIC
+# The same edits as the patches in tests/faults, for their figures at every point.
+SETS["fault_feedback_cap_doubled"] = ("committed", [("set", "XCf", dict(w=2.14))])
+SETS["fault_resistor_width_x4"] = ("committed", [("set", "XMrfs", dict(w=1.68, ad=0.302, pd=2.04, **{"as": 0.302},
+                                                                       ps=2.04))])

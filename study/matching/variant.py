@@ -124,17 +124,24 @@ def sim(folder, bench, corners, extra=()):
     return logged(out / "spec")
 
 
+def complete(runs, figures):
+    """The runs, each of which must have printed every figure."""
+    for run, values in runs.items():
+        missing = [figure for figure in figures if figure not in values]
+        if missing:
+            raise VariantError(f"{run} printed no {', '.join(missing)}")
+    return runs
+
+
 def samples(folder, count=40, seed=None):
     extra = ["--samples", str(count)] + (["--seed", str(seed)] if seed is not None else [])
-    runs = sim(folder, "match", "tt", extra)
-    for run, values in runs.items():
-        missing = [figure for figure in FIGURES if figure not in values]
-        if missing:
-            raise VariantError(f"{folder}: {run} printed no {', '.join(missing)}")
+    runs = complete(sim(folder, "match", "tt", extra), FIGURES)
     return [runs[run] for run in sorted(runs, key=lambda run: int(run.rsplit("_", 1)[1]))]
 
 
 def summary(values):
+    if len(values) < 2:
+        raise VariantError(f"{len(values)} samples are too few for a spread")
     columns = {figure: [value[figure] for value in values] for figure in FIGURES}
     peaking, gain, back, threshold = (columns[figure] for figure in FIGURES)
     return {
@@ -149,8 +156,11 @@ def summary(values):
     }
 
 
+POINT_FIGURES = ("peaking_ns", "gain_uv_per_e", "return_pct", "op_vdd_na", "base4", "peak4", "above4", "below4")
+
+
 def nominal(folder):
-    runs = sim(folder, "pulse", "tt,ss,ff")
+    runs = complete(sim(folder, "pulse", "tt,ss,ff"), POINT_FIGURES)
     return {run: dict({key: values.get(key) for key in ("peaking_ns", "gain_uv_per_e", "return_pct", "op_vdd_na")},
                       signed=signed_return(values)) for run, values in runs.items()}
 
@@ -208,7 +218,7 @@ def sensitivity_k(name, base, edits, copies):
     returns = {}
     for count in (copies - 1, copies, copies + 1):
         folder = write(f"{name}_n{count}", edits + [("set", "XMpz", {"copies": count})], base)
-        runs = sim(folder, "match", "tt", ["--samples", "0"])
+        runs = complete(sim(folder, "match", "tt", ["--samples", "0"]), ("base4", "peak4", "above4", "below4"))
         (values,) = runs.values()
         returns[count] = signed_return(values)
     return returns, slope(returns, copies)
@@ -216,3 +226,44 @@ def sensitivity_k(name, base, edits, copies):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# FINGERS AS AN EXTRACTION LISTS THEM
+def expand(text):
+    """The netlist with every transistor of m copies written as m instances of one finger each."""
+    lines = []
+    for line in text.splitlines():
+        if not line.startswith("XM"):
+            lines.append(line)
+            continue
+        copies = re.findall(r" m=(\S+)", line)
+        mult = re.findall(r" mult=(\S+)", line)
+        if len(copies) != 1 or mult != copies or not copies[0].isdigit():
+            raise VariantError(f"cannot expand: {line}")
+        name, rest = line.split(" ", 1)
+        rest = re.sub(r" mult=\S+", " mult=1", re.sub(r" m=\S+", " m=1", rest))
+        count = int(copies[0])
+        lines += [f"{name}{'' if count == 1 else '_' + str(index)} {rest}" for index in range(1, count + 1)]
+    return "\n".join(lines) + "\n"
+
+
+# SLOW BIAS NODES
+NODE_CONFIG = CONFIG + '''
+[[bench]]
+name = "nodes"
+deck = "study/matching/nodes.sp"
+'''
+
+
+def node_capacitance(node, base="committed"):
+    """Capacitance of one node of the channel at tt, 27 C and ss, -20 C, from a 1 A AC probe."""
+    text = base_text(base)
+    if not re.search(rf"^X\S* .*\b{re.escape(node)}\b", text, re.M):
+        raise VariantError(f"no device on node {node}")
+    probe = f"Vprobe probed {node} 0\nIprobe VSS probed AC 1\n.ends rin_channel"
+    folder = OUT / f"node_{node}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "channel.spice").write_text(text.replace(".ends rin_channel", probe))
+    (folder / "channel.toml").write_text(NODE_CONFIG.format(schematic=(folder / "channel.spice").relative_to(ROOT)))
+    runs = complete(sim(folder, "nodes", "tt,ss", ["--at", "temp=27,-20"]), ("c_1mhz_ff", "g_1mhz_ns"))
+    return {run: values["c_1mhz_ff"] for run, values in runs.items()}

@@ -116,6 +116,7 @@ channel/channel.spice holds rin_channel, the preamplifier and shaper with their 
 | --- | --- |
 | benches/pulse.sp | Peaking time, gain and baseline return of 1000 e- and 4000 e- pulses, the baseline shift and gain change at 10 pA leakage, operating points, and the saturation margin of every signal-path device |
 | benches/noise.sp | ENC from .noise, and the gain and peaking time of 100 e- |
+| benches/match.sp | Peaking time, gain and baseline return of one channel at 100 fA, with the OUT peak of a pulse of the nominal threshold charge, in each of 40 mismatch samples at tt, 27 C |
 | benches/charge.sp | The OUT peak at 250 to 4000 e-, run only with `signoff sim` |
 
-While designing, one deck runs at one corner with `signoff sim signoff/channel.toml pulse --schematic --corner ss`. After the sign-off run, `make check-saturation` reads the pulse deck's runs and fails unless every signal-path device has at least 50 mV of drain-source voltage over its saturation voltage at every point.
+While designing, one deck runs at one corner with `signoff sim signoff/channel.toml pulse --schematic --corner ss`, and the match deck's nominal circuit with `signoff sim signoff/channel.toml match --schematic --corner tt --samples 0`. study/matching holds the size sets tried for matching and the scripts that run them. After the sign-off run, `make check-saturation` reads the pulse deck's runs and fails unless every signal-path device has at least 50 mV of drain-source voltage over its saturation voltage at every point.
