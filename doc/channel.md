@@ -2,7 +2,7 @@
 
 The channel's schematic is the subcircuit rin_channel in channel/channel.spice, written in SPICE with the channel's final port list. At this step it holds the preamplifier, the pole-zero network, the shaper and every bias of those branches, mirrored from IBIAS. DOUT, EN and ITH join in the discriminator step. Until then the channel is always on, and the testbenches give those three pins a DC path. Every element is a kit transistor or a sky130_fd_pr__cap_mim_m3_1 plate, and a multi-finger device is written as single fingers with m and mult equal.
 
-Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C. The figures in this note come from `signoff run signoff/channel.toml` at commit 07efddc (spec/table.md and the run logs under build/signoff/channel/spec) unless they name another run.
+The schematic was resized so that every pixel of a matrix, not only the nominal circuit, meets the gain and peaking rows (section "Matching"). Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C, and the gain and peaking time are met in every one of 40 mismatch samples at tt, 27 C. The 4000 e- return is not met over mismatch. The figures in this note come from `signoff run signoff/channel.toml` at commit 9ba0248 (spec/table.md and the run logs under build/signoff/channel/spec) unless they name another run.
 
 | Port | Direction | At this step |
 | --- | --- | --- |
@@ -18,144 +18,304 @@ Every binding row of the pulse and noise decks is met on the schematic at tt, ss
 ## Circuit
 
 - **Preamplifier.** A common-source nfet (2 x 1 um) with a load of sixteen pfet units (0.42 x 8 um) integrates on Cf, a 1.07 um square MIM plate. Mf (nfet 0.42 x 2 um) across Cf carries the detector leakage and a standing current of about 6 pA in saturation, its drain on IN and its source on the preamplifier output.
-- **Clamp.** Two diode-connected nfets in series from IN to the preamplifier output limit the output swing on very large charges. In series they carry at most 5.4 % of the Mf current at the operating point (0.38 pA at ff, 85 C) and a few femtoamperes below 85 C.
-- **Pole-zero network.** Cpz (4.5 um square) and Mpz, ten copies of Mf that share its gate and source, drive the shaper input. Because Mf and Mpz are both saturated at the same gate-source voltage, Mpz carries about ten times the Mf current at every instant (10.2 to 10.3 times at the operating point), and the cancellation follows the leakage.
-- **Mf gate.** A diode-connected copy of Mf carries about 45 pA from the feedback divider and stands on a diode-connected copy of the input device at 2.5 nA. The copy sits about 0.2 V below IN, so the Mf gate puts the preamplifier output 0.16 to 0.23 V under IN, enough to keep Mf and Mpz saturated. A 5 um square MIM plate holds the gate.
-- **Shaper.** Four nfet fingers (0.42 x 6 um) with a load of sixteen pfet units integrate on Cfs (1.07 um square) with MRfs (pfet 0.42 x 2 um, source and n-well on OUT, drain junction written with ad and pd). Cout, a 2.3 um square plate from OUT to VSS, sets the shaper's output pole, in place of the 20 fF that the sizing step assumed for the discriminator's input.
-- **MRfs gate.** One shaper finger, diode-connected and fed by four load units, makes a copy of the OUT baseline. A diode-connected copy of MRfs hangs from it at the replica current (0.61 nA at 27 C), so MRfs sees the replica's gate-source voltage. The replica diode's own resistance, n Ut over its current or about 60 MOhm, and a 5 um square MIM plate form the gate filter.
-- **Bias tree.** IBIAS enters a four-finger nfet diode. A four-finger output gives the load bias branch (one pfet unit), and one finger gives the divider unit (4.6 nA) into an eight-unit pfet diode. One divider unit feeds the copy of the input device four times over, and one feeds the replica sink, which mirrors 0.63 nA into the MRfs replica and into a sixteen-unit pfet diode, the feedback divider. One feedback divider unit feeds the Mf replica, and eight in series give the standing current into IN.
+- **Clamp.** Two diode-connected nfets in series from IN to the preamplifier output limit the output swing on very large charges. They carry at most a few percent of the Mf current.
+- **Pole-zero network.** Cpz (4.7 um square) and Mpz, eleven copies of Mf that share its gate and source, drive the shaper input. Mf and Mpz are saturated at the same gate-source voltage, so Mpz carries eleven times the Mf current at every instant and the cancellation follows the leakage.
+- **Mf gate.** A diode-connected copy of Mf carries about 45 pA from the feedback divider and stands on a diode-connected copy of the input device at 2.5 nA. The copy sits about 0.2 V below IN, so the Mf gate puts the preamplifier output 0.16 to 0.23 V under IN and Mf and Mpz stay saturated. A 5 um square MIM plate holds the gate.
+- **Shaper.** Eight nfet fingers (0.42 x 6 um, about 40 nA each) with a load of sixteen pfet units integrate on Cfs with MRfs. Cfs is the smallest MIM plate the rules allow (1.0 um square), because the MRfs drain junctions and the fingers' gate-drain capacitance now make up more than half of the capacitance across the shaper. MRfs is eight pfet units (0.42 x 2 um) in one row, source and n-well on OUT, with each drain shared by two fingers and written as half a drain on each. Cout, a 1.0 um square plate from OUT to VSS, trims the shaper's output pole.
+- **MRfs gate.** Two shaper fingers, diode-connected and fed by four load units, make a copy of the OUT baseline at the shaper's finger current. The MRfs replica is 28 units of the MRfs geometry, diode-connected, hanging from that copy at IBIAS / 8 (2.19 nA at 27 C). The eight MRfs units at the replica's gate-source voltage therefore carry 8/28 of the replica current as their channel current, and the CR constant follows from it. A 5 um square MIM plate and the replica's own resistance form the gate filter.
+- **Bias tree.** IBIAS enters a sixteen-finger nfet diode (1 x 4 um). Fifteen fingers give the load bias branch, whose pfet diode is three series stacks of three load units, so that it carries the current of one load unit with nine units of area. Four fingers give the divider unit (4.6 nA) into an eight-unit pfet diode, which feeds the copy of the input device four times over and, through one unit, the replica sink of the Mf gate chain. The replica sink mirrors 0.63 nA into a sixteen-unit pfet diode, the feedback divider. One feedback divider unit feeds the Mf replica, and eight in series give the standing current into IN. The MRfs replica's sink is four stacks of two reference fingers, mirrored straight from the IBIAS diode.
+
+Series stacks of one unit are used only in current mirrors, where the ratio may carry some systematic error. A stack of two 1 x 4 um fingers carries 1.6 %, 6.1 % and 9.6 % more than IBIAS / 8 at tt, -20, 27 and 85 C (simulated in the review of the resized plan, row M7 of the design review table), and the nine-point figures below include it. The OUT replica and the MRfs replica, which must reproduce a gate-source voltage, stay parallel units of their reference's geometry.
 
 ### Standing current into IN
 
-At 85 C the kit's junction of Mf's drain on IN (ad 0.151 um2, pd 1.56 um) leaks 97.9 fA at tt, ss and ff, nearly the whole 100 fA of the detector, against 0.8 to 0.9 fA at -20 and 27 C. These figures come from the pulse deck of a copy of commit 07efddc that also prints the junction current of XMf. Without a standing current Mf's channel is left with almost nothing to carry at 85 C, and the preamplifier has a second DC state with its output at VDD and Mf conducting backwards. We therefore source a standing current of 5 to 7.5 pA into IN from a stack of eight pfet units, and Mf carries 5.0 to 7.1 pA with the leakage. The sizing script counts its shot noise, and ENC stays under a third of its limit. It also shortens the preamplifier's reset time constant, Cf n Ut over the Mf current, from about 1.3 ms to about 20 us. The Mpz current that it sets (52 to 73 pA) flows through MRfs, about a tenth of the replica current.
+At 85 C the kit's junction of Mf's drain on IN (ad 0.151 um2, pd 1.56 um) leaks 97.9 fA at tt, ss and ff, nearly the whole 100 fA of the detector, against 0.8 to 0.9 fA at -20 and 27 C. These figures come from the pulse deck of a copy of commit 07efddc that also prints the junction current of XMf. Without a standing current Mf's channel is left with almost nothing to carry at 85 C, and the preamplifier has a second DC state with its output at VDD and Mf conducting backwards. We therefore source a standing current of 5 to 7.5 pA into IN from a stack of eight pfet units, and Mf carries 5.0 to 7.1 pA with the leakage. It also shortens the preamplifier's reset time constant, Cf n Ut over the Mf current, from about 1.3 ms to about 20 us. The Mpz current that it sets (69 pA at tt, 27 C) flows through MRfs.
 
-With the stack's drain taken off IN (a copy with `XMstand8 standing8 ...`, run with `signoff sim` at the three corners), the preamplifier output sits at 3.27 V at all three 85 C points and the 1000 e- gain falls to 20.5 to 21.2 uV/e-.
+With the stack's drain taken off IN (a copy of commit 07efddc with `XMstand8 standing8 ...`, run with `signoff sim` at the three corners), the preamplifier output sits at 3.27 V at all three 85 C points and the 1000 e- gain falls to 20.5 to 21.2 uV/e-.
 
 ### Devices and branch currents
 
-Currents at tt, 27 C. Every branch follows the PTAT law of IBIAS, so at -20 and 85 C it is 0.84 and 1.19 times these values.
+Currents at tt, 27 C, from the pulse deck's operating point. Every branch follows the PTAT law of IBIAS, so at -20 and 85 C it is 0.84 and 1.19 times these values.
 
 | Device | Type | w x l (um) | Copies | Current |
 | --- | --- | --- | --- | --- |
-| Preamplifier input (XMin) | nfet | 2 x 1 | 1 | 320 nA |
-| Preamplifier load (XMpreload) | pfet | 0.42 x 8 | 16 | 320 nA |
+| Preamplifier input (XMin) | nfet | 2 x 1 | 1 | 321 nA |
+| Preamplifier load (XMpreload) | pfet | 0.42 x 8 | 16 | 321 nA |
 | Mf (XMf) | nfet | 0.42 x 2 | 1 | 6.1 pA |
-| Mpz (XMpz) | nfet | 0.42 x 2 | 10 | 62.6 pA |
+| Mpz (XMpz) | nfet | 0.42 x 2 | 11 | 68.7 pA |
 | Clamp (XMclamp1, XMclamp2) | nfet | 0.42 x 2 | 1 each, in series | 1.5 fA |
-| Shaper input (XMs) | nfet | 0.42 x 6 | 4 | 315 nA |
-| Shaper load (XMshload) | pfet | 0.42 x 8 | 16 | 315 nA |
-| MRfs (XMrfs) | pfet | 0.42 x 2 | 1 | 62.6 pA, the Mpz current |
-| OUT replica (XMoutrep) | nfet | 0.42 x 6 | 1 | 79 nA |
-| MRfs replica (XMrfsrep) | pfet | 0.42 x 2 | 1 | 0.61 nA |
+| Shaper input (XMs) | nfet | 0.42 x 6 | 8 | 316 nA |
+| Shaper load (XMshload) | pfet | 0.42 x 8 | 16 | 316 nA |
+| MRfs (XMrfs) | pfet | 0.42 x 2, drains shared | 8 | 68.7 pA, the Mpz current |
+| OUT replica (XMoutrep) | nfet | 0.42 x 6 | 2 | 79 nA |
+| OUT replica feed (XMoutfeed) | pfet | 0.42 x 8 | 4 | 79 nA |
+| MRfs replica (XMrfsrep) | pfet | 0.42 x 2 | 28 | 2.32 nA |
+| MRfs replica sink (XMrfssink, XMrfssink2) | nfet | 1 x 4 | 4 stacks of 2 | 2.32 nA |
 | Input copy (XMcopy) | nfet | 2 x 1 | 1 | 2.5 nA |
 | Mf replica (XMreplica) | nfet | 0.42 x 2 | 1 | 45 pA |
-| IBIAS reference (XMref) | nfet | 1 x 4 | 4 | 17.5 nA |
-| Load bias (XMloadbias) | pfet | 0.42 x 8 | 1 | 18.2 nA |
+| IBIAS reference (XMref) | nfet | 1 x 4 | 16 | 17.5 nA |
+| Load bias output (XMtoload) | nfet | 1 x 4 | 15 | 17.1 nA |
+| Load bias diode (XMloadbias to XMloadbias3) | pfet | 0.42 x 8 | 3 stacks of 3 | 17.1 nA |
+| Divider output (XMtodivider) | nfet | 1 x 4 | 4 | 4.6 nA |
 | Divider (XMdivider) | pfet | 0.42 x 4 | 8 | 4.6 nA |
-| Replica sink (XMsink) | nfet | 0.42 x 4 | 1 | 0.63 nA |
-| Feedback divider (XMfeedback) | pfet | 0.42 x 4 | 16 | 0.65 nA |
-| Standing current (XMstand1 to 8) | pfet | 0.42 x 4 | 8 in series | 6 pA |
+| Replica sink (XMsink) | nfet | 0.42 x 4 | 1 | 0.64 nA |
+| Feedback divider (XMfeedback) | pfet | 0.42 x 4 | 16 | 0.66 nA |
+| Standing current (XMstand1 to 8) | pfet | 0.42 x 4 | 8 in series | 6.0 pA |
 
-The channel draws 758 nA from VDD at tt, 27 C and 945 nA at ff, 85 C, plus IBIAS. Note that the 16 to 1 load mirror comes out about 10 % above ratio, because its diode sits at about 1 V and the loads at 2.4 to 2.7 V. IBIAS was set to 17.5 nA at 27 C, so that the preamplifier and shaper run at their 320 nA.
+The channel draws 759 nA from VDD at tt, 27 C and 957 nA at ff, 85 C, plus IBIAS, against 758 nA and 945 nA before the resize. The sizing script, which also counts the discriminator's branches and both ITH branches, puts the worst point at 1.207 uA (doc/sizing.md). The loads carry about 20 nA a unit. The 16 to 1 load mirror comes out above ratio, because its diode stack sits at about 1 V and the loads at 2.4 to 2.7 V.
 
 ### Operating points
 
-| Point | IN | Preamplifier output | Shaper input | OUT | OUT replica | MRfs gate | Mf gate |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 0.857 V | 0.695 V | 0.964 V | 0.966 V | 0.963 V | 0.117 V | 1.378 V |
-| tt, 27 C | 0.802 V | 0.611 V | 0.929 V | 0.932 V | 0.928 V | 0.180 V | 1.141 V |
-| tt, 85 C | 0.736 V | 0.509 V | 0.887 V | 0.890 V | 0.886 V | 0.259 V | 0.847 V |
-| ss, -20 C | 0.895 V | 0.733 V | 1.006 V | 1.009 V | 1.006 V | 0.117 V | 1.469 V |
-| ss, 27 C | 0.840 V | 0.649 V | 0.972 V | 0.975 V | 0.972 V | 0.181 V | 1.234 V |
-| ss, 85 C | 0.775 V | 0.548 V | 0.932 V | 0.935 V | 0.931 V | 0.259 V | 0.944 V |
-| ff, -20 C | 0.821 V | 0.657 V | 0.925 V | 0.927 V | 0.924 V | 0.118 V | 1.287 V |
-| ff, 27 C | 0.767 V | 0.572 V | 0.889 V | 0.892 V | 0.889 V | 0.182 V | 1.046 V |
-| ff, 85 C | 0.701 V | 0.471 V | 0.847 V | 0.850 V | 0.846 V | 0.263 V | 0.749 V |
+| Point | IN | Preamplifier output | Shaper input | OUT | OUT replica | MRfs gate | Mf gate | VDD current |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, -20 C | 0.856 V | 0.695 V | 0.916 V | 0.918 V | 0.914 V | 0.148 V | 1.379 V | 639 nA |
+| tt, 27 C | 0.802 V | 0.611 V | 0.871 V | 0.874 V | 0.869 V | 0.213 V | 1.141 V | 759 nA |
+| tt, 85 C | 0.736 V | 0.509 V | 0.818 V | 0.821 V | 0.815 V | 0.294 V | 0.848 V | 910 nA |
+| ss, -20 C | 0.895 V | 0.733 V | 0.956 V | 0.958 V | 0.954 V | 0.148 V | 1.470 V | 640 nA |
+| ss, 27 C | 0.841 V | 0.649 V | 0.912 V | 0.915 V | 0.910 V | 0.210 V | 1.235 V | 760 nA |
+| ss, 85 C | 0.776 V | 0.549 V | 0.860 V | 0.863 V | 0.857 V | 0.289 V | 0.945 V | 910 nA |
+| ff, -20 C | 0.820 V | 0.657 V | 0.878 V | 0.881 V | 0.877 V | 0.150 V | 1.287 V | 666 nA |
+| ff, 27 C | 0.767 V | 0.572 V | 0.834 V | 0.837 V | 0.832 V | 0.218 V | 1.047 V | 794 nA |
+| ff, 85 C | 0.702 V | 0.471 V | 0.781 V | 0.783 V | 0.778 V | 0.303 V | 0.750 V | 957 nA |
 
-The OUT replica sits 3 to 4 mV under OUT at every point, because MRfs carries the Mpz current at a few millivolts across it.
+The MRfs gate sits 31 to 41 mV higher than before the resize (0.117 V at tt, -20 C then), because each MRfs and replica unit now runs at a lower current density. The OUT replica sits 4 to 6 mV under OUT, because MRfs carries the Mpz current at a few millivolts across it. The shaper input and OUT sit about 60 mV lower than before, because the shaper fingers run at half their former current.
 
 ## Results
 
 | Point | Peaking | Gain 1000 e- | Return 4000 e- | ENC | Leakage shift | Leakage gain |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 139.1 ns | 148.8 uV/e- | 1.10 % | 27.5 e- | 4.71 mV | -2.65 % |
-| tt, 27 C | 142.1 ns | 149.3 uV/e- | 0.64 % | 31.1 e- | 4.32 mV | -2.43 % |
-| tt, 85 C | 147.1 ns | 150.1 uV/e- | 0.58 % | 35.1 e- | 4.03 mV | -2.30 % |
-| ss, -20 C | 172.1 ns | 137.5 uV/e- | 0.40 % | 27.2 e- | 4.80 mV | -2.28 % |
-| ss, 27 C | 174.1 ns | 135.0 uV/e- | 0.26 % | 30.7 e- | 4.38 mV | -2.08 % |
-| ss, 85 C | 178.1 ns | 132.6 uV/e- | 0.75 % | 34.7 e- | 4.10 mV | -1.96 % |
-| ff, -20 C | 113.1 ns | 154.1 uV/e- | 0.73 % | 27.6 e- | 4.64 mV | -2.89 % |
-| ff, 27 C | 117.1 ns | 156.4 uV/e- | 0.37 % | 31.1 e- | 4.26 mV | -2.68 % |
-| ff, 85 C | 123.1 ns | 157.4 uV/e- | 1.64 % | 35.2 e- | 3.89 mV | -2.62 % |
+| tt, -20 C | 135.1 ns | 133.5 uV/e- | 1.43 % | 26.6 e- | 4.38 mV | -2.68 % |
+| tt, 27 C | 139.1 ns | 136.0 uV/e- | 0.65 % | 30.3 e- | 3.98 mV | -2.28 % |
+| tt, 85 C | 146.1 ns | 137.5 uV/e- | 0.47 % | 34.7 e- | 3.66 mV | -1.93 % |
+| ss, -20 C | 155.1 ns | 123.9 uV/e- | 0.28 % | 27.5 e- | 4.38 mV | -2.33 % |
+| ss, 27 C | 156.1 ns | 122.8 uV/e- | 0.33 % | 31.2 e- | 3.97 mV | -2.00 % |
+| ss, 85 C | 161.1 ns | 121.7 uV/e- | 0.75 % | 35.6 e- | 3.67 mV | -1.65 % |
+| ff, -20 C | 120.1 ns | 139.2 uV/e- | 0.70 % | 26.1 e- | 4.39 mV | -2.81 % |
+| ff, 27 C | 125.1 ns | 142.6 uV/e- | 0.32 % | 29.9 e- | 3.98 mV | -2.41 % |
+| ff, 85 C | 132.1 ns | 142.5 uV/e- | 1.72 % | 34.7 e- | 3.58 mV | -2.16 % |
 
 | Row | Limit | Worst on the schematic | Where |
 | --- | --- | --- | --- |
-| peaking_time | 100 to 200 ns | 113.1 ns | ff, -20 C |
-| gain | at least 100 uV/e- | 132.6 uV/e- | ss, 85 C |
-| baseline_return | at most 2 % | 1.64 % | ff, 85 C |
-| enc | at most 120 e- | 35.2 e- | ff, 85 C |
+| peaking_time | 100 to 200 ns | 120.1 ns | ff, -20 C |
+| gain | at least 100 uV/e- | 121.7 uV/e- | ss, 85 C |
+| baseline_return | at most 2 % | 1.72 % | ff, 85 C |
+| enc | at most 120 e- | 35.6 e- | ss, 85 C |
+| peaking_time_mismatch | 100 to 200 ns in 40 samples | 129.1 ns (range 129.1 to 153.1) | tt, 27 C, sample 34 |
+| gain_mismatch | at least 100 uV/e- in 40 samples | 120.6 uV/e- | tt, 27 C, sample 25 |
+| baseline_return_mismatch | at most 2 % in 40 samples | 7.19 %, 27 of 40 over | tt, 27 C, sample 10 |
+| threshold_peak_spread (stretch) | at most 0.06 | 0.068 | tt, 27 C |
 
-- The peaking time sits 13 ns inside the short end and 22 ns inside the long end. The discriminator's followers and the layout will add capacitance on OUT, and Cout is the plate that gives it back.
-- The return has 18 % margin at ff, 85 C, short of the 50 % goal of the sizing step. The scan of study/pole_zero shows that this is the best of the pole-zero settings tried.
-- ENC is under a third of its limit everywhere. The load gates are not filtered, and the noise deck counts every bias device of the schematic.
+- The peaking time sits 20 ns inside the short end and 39 ns inside the long end. Its spread over the nine points is 1.34 times, against 1.58 before the resize, because more of the shaping now comes from MRfs and the capacitance across it.
+- The ss, 85 C gain of 121.7 uV/e- keeps three sigma of the 5.5 % gain spread (101.8 uV/e-) over the limit.
+- The return has 14 % margin at ff, 85 C. Its sign changes with temperature (an undershoot at -20 C, a slow positive tail at 85 C), so the pole-zero setting can only centre it (see "Pole-zero setting" below).
 - The rows stand in signoff/pending until the layout exists, because signoff judges them after extraction.
 
 ### Saturation
 
-The pulse deck prints each signal-path device's least drain-source voltage over its saturation voltage, over the operating point and both pulses, and `make check-saturation` holds every one to at least 50 mV at all nine points. The least margins of that run:
+The pulse deck prints each signal-path device's least drain-source voltage over its saturation voltage, over the operating point and both pulses, and `make check-saturation` holds every one to at least 50 mV at all nine points. The least margins of the run:
 
 | Device | Least margin | Where |
 | --- | --- | --- |
-| Preamplifier input | 205 mV | ff, 85 C |
-| Mf | 126 mV | tt, -20 C |
-| Mpz | 232 mV | ff, -20 C |
-| Shaper input | 677 mV | ff, 85 C |
-| MRfs replica sink | 83 mV | tt, -20 C |
+| Preamplifier input | 206 mV | ff, 85 C |
+| Mf | 125 mV | tt, -20 C |
+| Mpz | 185 mV | tt, -20 C |
+| Shaper input | 654 mV | ff, 85 C |
+| MRfs replica sink, upper finger of the stack | 95 mV | tt, -20 C |
 | Every load and mirror output | over 1.79 V | |
 
 ### Peak against charge
 
-From the charge deck, `signoff sim signoff/channel.toml charge --schematic --corner tt` and `--corner ss --at temp=85` (ss, 85 C is the point of lowest gain):
+From the charge deck, `signoff sim signoff/channel.toml charge --schematic --corner tt` and `--corner ss --at temp=85` (ss, 85 C is the point of lowest gain), at commit 9ba0248:
 
 | Charge | tt, 27 C | ss, 85 C |
 | --- | --- | --- |
-| 250 e- | 48.8 mV | 38.0 mV |
-| 500 e- | 91.0 mV | 74.0 mV |
-| 1000 e- | 149.3 mV | 132.6 mV |
-| 2000 e- | 216.1 mV | 207.6 mV |
-| 4000 e- | 288.4 mV | 292.0 mV |
+| 250 e- | 39.7 mV | 31.5 mV |
+| 500 e- | 79.2 mV | 64.8 mV |
+| 1000 e- | 136.0 mV | 121.7 mV |
+| 2000 e- | 198.2 mV | 192.9 mV |
+| 4000 e- | 257.6 mV | 265.0 mV |
 
-The response is compressive, because MRfs opens exponentially as OUT rises. From 1000 to 4000 e- the peak grows 1.9 to 2.2 times. At 250 e- the gain is 195 uV/e- at tt, 27 C and 152 uV/e- at ss, 85 C.
+The response is compressive, because MRfs opens exponentially as OUT rises. From 1000 to 4000 e- the peak grows 1.9 to 2.2 times. At 250 e- the gain is 159 uV/e- at tt, 27 C and 126 uV/e- at ss, 85 C.
 
 ### Reference comparisons
 
-At tt, 27 C and 100 e-, where the chain is linear, the noise deck gives 198.6 uV/e- at 211 ns, against 209.2 uV/e- at 219 ns from the lcapy model of the sizing step (5 % and 4 % apart). The sizing script's ENC of 29.7 e- is 5 % under the deck's 31.1 e-. tests/test_channel.py holds these to 20 % and 30 %.
+At tt, 27 C and 100 e-, where the chain is linear, the noise deck gives 151.1 uV/e- at 204 ns, against 153.3 uV/e- at 223 ns from the lcapy model of the sizing step (1.5 % and 9 % apart). The sizing script's ENC of 30.2 e- is within 1 % of the deck's 30.3 e-. tests/test_channel.py holds these to 20 % and 30 %.
+
+## Matching
+
+A counting matrix needs every pixel to meet its rows. Three rows of the project's own hold gain, peaking time and the 4000 e- return in every one of 40 fixed-seed mismatch samples at tt, 27 C, and a stretch row holds the spread of the OUT peak at the nominal 570 e- threshold charge to 6 %, the shaper's share of the threshold dispersion. The kit's thick-oxide models draw mismatch in the threshold voltage alone, with a sigma of 8.2 mV um (nfet) and 12 mV um (pfet) over the square root of w l mult.
+
+### Match deck
+
+benches/match.sp runs one channel at the detector's 100 fA with a 1000 e- pulse at 0.2 us, a 4000 e- pulse at 10.2 us and a 570 e- pulse at 15.2 us, and prints match.peaking_ns, match.gain_uv_per_e, match.return_pct and match.threshold_peak_mv. The 4000 e- pulse must follow the 1000 e- pulse by the pulse deck's 10 us, because the preamplifier's state after the first pulse moves the return of the second. In a first version with the three pulses 2.5 to 5 us apart, the nominal return at tt, 27 C on the landed schematic read 0.80 % against the pulse deck's 0.64 %, while 10 us apart it reads the pulse deck's value to the last digit. The threshold pulse comes last, 5 us after the 4000 e- pulse, where the tail's slope moves its 100 mV peak by under 0.1 %.
+
+tests/test_match.py holds the deck's nominal figures at tt, 27 C to the pulse deck's (peaking within 2 ns, gain and return within 2 %), and its four figures to a hand calculation on a stand-in (tests/cases/standin_match.spice) with the return's step in both signs. The nominal figures at commit 9ba0248 are 139.1 ns, 136.0 uV/e-, 0.65 % and 87.6 mV, equal to the pulse deck's. The deck's cost is in doc/ci_budget.md.
+
+### Where the spread came from
+
+On the landed schematic (commit 85dc1b2) 40 samples gave a gain sigma of 13.7 %, a peaking sigma of 14.8 ns and a 570 e- peak spread of 17.5 %. We took groups of devices out of the mismatch by raising their mult alone, which divides only the kit's mismatch term and leaves every nominal figure as it was. These runs are `python3 -m study.matching.variant landed landed_without_mf ...` (study/matching, sets of commit 0c862b2), each 40 samples of the match deck.
+
+| Group taken out of the mismatch | Gain sigma | Peaking sigma | 570 e- peak spread | Return over 2 % |
+| --- | --- | --- | --- | --- |
+| None | 13.7 % | 14.8 ns | 17.5 % | 21 of 40 |
+| Mf, Mpz and the Mf replica | 13.7 % | 14.8 ns | 16.8 % | 0 of 40 (1.62 % worst) |
+| MRfs and its replica | 8.0 % | 9.9 ns | 10.2 % | 22 of 40 |
+| Replica sink chain (divider, sinks, feedback divider mirror) | 11.2 % | 12.8 ns | 14.2 % | 21 of 40 |
+| OUT replica, its feed and the shaper fingers | 13.5 % | 15.0 ns | 16.9 % | 20 of 40 |
+| Load bias (IBIAS reference, load mirror output, load diode) | 13.9 % | 12.1 ns | 17.6 % | 21 of 40 |
+| The three shaper groups together | 2.8 % | 7.7 ns | 3.7 % | 21 of 40 |
+| The three shaper groups and the load bias | 2.3 % | 2.2 ns | 3.3 % | 21 of 40 |
+
+The load bias was the fourth source. Its diode was one load unit, whose offset moves the current of both amplifiers at once, and with it their poles. To see each device, study/matching/sensitivity.py steps the gate of one transistor at a time by 5 mV on the nominal circuit and scales the change by that device's sigma. The root sum of its shares came to 13.4 ns, 12.6 % and 15.6 % on the landed schematic against the sampled 14.8 ns, 13.7 % and 17.5 %. Each group's share below is the root sum of its devices' shares (peaking in ns, gain and 570 e- peak in percent), from `python3 -m study.matching.sensitivity landed` and `python3 -m study.matching.sensitivity committed` at commit 9ba0248:
+
+| Devices | Landed: peaking, gain, 570 e- peak | Committed: peaking, gain, 570 e- peak |
+| --- | --- | --- |
+| MRfs (XMrfs) | 6.24 ns, 6.93 %, 8.74 % | 2.23 ns, 2.93 %, 3.76 % |
+| MRfs replica (XMrfsrep) | 6.13 ns, 6.85 %, 8.57 % | 1.18 ns, 1.56 %, 1.99 % |
+| MRfs replica sink (XMrfssink, with its stack) | 2.40 ns, 2.68 %, 3.36 % | 0.53 ns, 0.69 %, 0.88 % |
+| Divider chain (XMtodivider, XMdivider, XMtosink, XMsink), the MRfs sink's source before the resize | 5.04 ns, 6.25 %, 7.53 % | 0.16 ns, 0.35 %, 0.03 % |
+| OUT replica (XMoutrep) | 2.41 ns, 2.70 %, 3.38 % | 1.75 ns, 2.31 %, 2.94 % |
+| OUT replica feed (XMoutfeed) | 1.60 ns, 1.78 %, 2.23 % | 1.33 ns, 1.76 %, 2.25 % |
+| Shaper fingers (XMs) | 1.22 ns, 1.36 %, 1.71 % | 0.88 ns, 1.15 %, 1.47 % |
+| Load bias diode (XMloadbias, with its stack) | 5.95 ns, 1.75 %, 1.94 % | 2.30 ns, 0.74 %, 0.86 % |
+| IBIAS reference (XMref) | 3.79 ns, 0.10 %, 0.19 % | 2.03 ns, 0.01 %, 0.04 % |
+| Load bias output (XMtoload) | 2.81 ns, 0.83 %, 0.92 % | 1.58 ns, 0.52 %, 0.60 % |
+| Shaper and preamplifier loads (XMshload, XMpreload) | 1.81 ns, 0.83 %, 1.06 % | 1.74 ns, 0.83 %, 1.07 % |
+| Mf and Mpz (XMf, XMpz) | 0.22 ns, 0.43 %, 1.27 % | 0.12 ns, 0.43 %, 0.74 % |
+| Root sum of every device | 13.36 ns, 12.57 %, 15.64 % | 5.22 ns, 4.81 %, 6.13 % |
+
+### Changes
+
+Each change below was judged on the 40 samples and the nine nominal points together. The table after the list gives every size set that was run.
+
+- **MRfs of more units.** Longer units were tried first, because their area grows with the square of L at a fixed W/L. Four units of 0.42 x 8 um took the nominal peaking time to 219 ns at tt, 27 C, because the long devices' gate and channel capacitance lies between the MRfs gate, OUT and the shaper input. Units of 0.42 x 2 um were kept, and their count raised. Each added unit puts a drain junction across Cfs, so eight units with shared drains cost 12 % of the gain at tt, 27 C (set mrfs_k8), which Cfs of the smallest plate, Cout of 1.0 um and an eleventh Mpz copy gave back. Lower current per unit raised the MRfs gate by 31 to 41 mV, which gives the replica sink more margin (W5).
+- **MRfs sink from the reference.** The replica's current had passed through four single-unit mirrors, two of them pfets of 12 mV um. It now comes from the IBIAS diode through one stacked output, at IBIAS / 8, and the replica grew to 28 units so that MRfs keeps its CR constant.
+- **Load bias of stacked units.** More parallel units in the load diode would have drawn 18 nA for each unit. Three stacks of three carry one unit's current with nine units of area. A diode of four parallel units had also moved the nominal return at tt, -20 C from 1.54 % to 2.51 %, because the faster load-bias node no longer hid part of the pole-zero error.
+- **Reference of sixteen fingers.** The IBIAS diode's offset moves every branch at once, and its share of the peaking spread was 3.8 ns.
+- **Shaper of eight fingers and two replica fingers.** The OUT replica doubles at the same 80 nA, because the eight shaper fingers run at half their former current.
+- **Eleven copies with Cpz of 4.7 um.** With ten copies, the CR constant long enough for the gain at ss, 85 C (a replica of 34 units, 123.5 uV/e-) left the nominal return at 1.98 % at tt, -20 C. Eleven copies give the gain back with the shorter CR constant of 28 replica units (121.7 uV/e-, 1.72 % worst return). Cpz was set so that the return's undershoot at -20 C and its positive tail at 85 C are about equal (see below).
+
+| Size set | Gain sigma | Least gain | Peaking sigma | 570 e- peak spread | Return over 2 % (worst) | Nominal peaking | Gain at ss, 85 C | Worst nominal return |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| landed: Landed schematic, commit 85dc1b2 | 13.7 % | 92.6 uV/e- | 14.8 ns (10.2 %) | 17.5 % | 21 (13.4 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_mf: Landed, Mf group out of the mismatch | 13.7 % | 92.7 uV/e- | 14.8 ns (10.3 %) | 16.8 % | 0 (1.6 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_mrfs: Landed, MRfs group out | 8.0 % | 128.5 uV/e- | 9.9 ns (6.8 %) | 10.2 % | 22 (12.1 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_sink: Landed, replica sink chain out | 11.2 % | 97.6 uV/e- | 12.8 ns (8.8 %) | 14.2 % | 21 (12.5 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_out: Landed, OUT replica group out | 13.5 % | 93.6 uV/e- | 15.0 ns (10.4 %) | 16.9 % | 20 (12.2 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_three: Landed, three shaper groups out | 2.8 % | 139.8 uV/e- | 7.7 ns (5.4 %) | 3.7 % | 21 (7.2 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_load: Landed, load bias out | 13.8 % | 93.9 uV/e- | 12.1 ns (8.5 %) | 17.6 % | 21 (13.4 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| landed_without_four: Landed, three shaper groups and load bias out | 2.3 % | 144.4 uV/e- | 2.2 ns (1.6 %) | 3.3 % | 21 (6.8 %) | 113 to 178 ns | 132.6 uV/e- | 1.64 % |
+| mrfs_l8: MRfs 4 x 0.42 x 8, replica 4 of the same | 11.4 % | 131.1 uV/e- | 16.2 ns (7.3 %) | 15.5 % | 21 (10.5 %) | 176 to 268 ns | 126.9 uV/e- | 1.31 % |
+| mrfs_l4: MRfs 2 x 0.42 x 4, replica 2 of the same | 10.5 % | 118.8 uV/e- | 12.7 ns (8.0 %) | 13.7 % | 21 (11.9 %) | 126 to 193 ns | 133.4 uV/e- | 1.54 % |
+| mrfs_k4: MRfs 4 units, replica 16, sink output 4 | 9.8 % | 109.5 uV/e- | 11.8 ns (7.9 %) | 12.7 % | 21 (11.8 %) | 119 to 182 ns | 121.5 uV/e- | 1.61 % |
+| mrfs_k8: MRfs 8 units, replica 32, sink output 4 | 9.4 % | 105.8 uV/e- | 12.8 ns (7.7 %) | 12.2 % | 22 (10.7 %) | 132 to 198 ns | 113.6 uV/e- | 1.64 % |
+| direct_k4: MRfs 4, replica 14, sink from an 8-finger reference | 7.5 % | 113.6 uV/e- | 8.3 ns (5.5 %) | 9.6 % | 21 (9.1 %) | 119 to 183 ns | 122.5 uV/e- | 1.64 % |
+| direct_k4_load2: As above, load diode 2 units | 7.3 % | 114.0 uV/e- | 7.4 ns (5.0 %) | 9.4 % | 23 (8.9 %) | 119 to 183 ns | 122.5 uV/e- | 1.58 % |
+| direct_k8_load2: MRfs 8, replica 28, load diode 2 units | 6.8 % | 113.0 uV/e- | 7.6 ns (4.6 %) | 8.7 % | 24 (8.0 %) | 133 to 199 ns | 114.6 uV/e- | 1.70 % |
+| direct_k8_load2_shaper8: As above, 8 shaper fingers, 2 OUT replica fingers | 6.0 % | 110.9 uV/e- | 8.1 ns (4.5 %) | 7.5 % | 24 (8.3 %) | 149 to 208 ns | 113.1 uV/e- | 2.01 % |
+| direct_k8_load4_shaper8: As above, load diode 4 units | 5.8 % | 111.2 uV/e- | 7.5 ns (4.2 %) | 7.3 % | 25 (8.8 %) | 149 to 208 ns | 113.1 uV/e- | 2.68 % |
+| direct_k8_load4_shaper8_plates: As above, Cfs and Cout 1.0 um | 5.8 % | 116.3 uV/e- | 5.6 ns (4.0 %) | 7.4 % | 25 (8.1 %) | 120 to 165 ns | 120.5 uV/e- | 2.51 % |
+| direct_k8_load1_shaper8_plates: As above, load diode 1 unit | 6.2 % | 115.6 uV/e- | 7.5 ns (5.2 %) | 7.8 % | 22 (7.3 %) | 120 to 165 ns | 120.6 uV/e- | 1.72 % |
+| stacked_load2: Sink and load diode as 2 stacks of 2 | 4.7 % | 122.5 uV/e- | 6.1 ns (4.5 %) | 5.9 % | 23 (6.8 %) | 116 to 156 ns | 118.6 uV/e- | 1.51 % |
+| stacked_load2_reference16: As above, 16-finger reference | 4.7 % | 121.8 uV/e- | 5.5 ns (4.1 %) | 5.9 % | 21 (6.8 %) | 115 to 156 ns | 118.4 uV/e- | 1.50 % |
+| stacked_load3_replica30: Load diode 3 stacks of 3, replica 30 | 5.4 % | 119.3 uV/e- | 5.1 ns (3.6 %) | 6.6 % | 24 (7.3 %) | 121 to 162 ns | 119.2 uV/e- | 1.68 % |
+| stacked_load3_replica34: As above, replica 34 | 5.1 % | 123.8 uV/e- | 5.2 ns (3.6 %) | 6.3 % | 28 (8.6 %) | 123 to 166 ns | 123.5 uV/e- | 1.98 % |
+| stacked_load3_k10: Load diode 3 x 3, MRfs 10, replica 44 | 4.9 % | 122.7 uV/e- | 5.4 ns (3.5 %) | 6.0 % | 30 (9.0 %) | 131 to 176 ns | 121.1 uV/e- | 2.12 % |
+| stacked_load3_shaper12: Replica 34, 12 shaper fingers, 3 OUT replica fingers | 4.8 % | 119.3 uV/e- | 5.8 ns (3.6 %) | 5.8 % | 28 (9.3 %) | 139 to 179 ns | 118.5 uV/e- | 2.27 % |
+| n11_cpz4.6: 11 copies, Cpz 4.6 um, replica 28 | 5.5 % | 118.2 uV/e- | 5.2 ns (3.7 %) | 6.8 % | 29 (6.4 %) | 120 to 161 ns | 118.9 uV/e- | 2.25 % |
+| n11_cpz4.7: 11 copies, Cpz 4.7 um (committed) | 5.5 % | 120.6 uV/e- | 5.1 ns (3.6 %) | 6.8 % | 27 (7.2 %) | 120 to 161 ns | 121.7 uV/e- | 1.72 % |
+| n11_cpz4.8: 11 copies, Cpz 4.8 um | 5.4 % | 122.9 uV/e- | 5.0 ns (3.6 %) | 6.8 % | 22 (8.5 %) | 119 to 162 ns | 124.4 uV/e- | 2.60 % |
+| n11_cpz4.7_shaper12: Committed with 12 shaper and 3 OUT replica fingers | 5.1 % | 116.7 uV/e- | 5.6 ns (3.6 %) | 6.3 % | 28 (7.9 %) | 135 to 174 ns | 117.3 uV/e- | 1.77 % |
+| n11_cpz4.7_k10: Committed with MRfs 10, replica 35 | 5.3 % | 118.5 uV/e- | 5.3 ns (3.5 %) | 6.6 % | 27 (7.2 %) | 128 to 170 ns | 118.4 uV/e- | 1.75 % |
+| mf2: Committed with Mf, its replica and Mpz doubled | 5.7 % | 115.4 uV/e- | 5.7 ns (3.7 %) | 7.3 % | 21 (6.6 %) | 133 to 173 ns | 118.1 uV/e- | 2.85 % |
+| mf4: Committed with Mf, its replica and Mpz four times | 6.1 % | 106.7 uV/e- | 7.0 ns (4.0 %) | 8.0 % | 21 (9.1 %) | 156 to 196 ns | 111.7 uV/e- | 8.51 % |
+| short_cr: Committed, replica 20, load output 12 fingers | 6.9 % | 98.0 uV/e- | 6.4 ns (4.1 %) | 8.7 % | 23 (5.3 %) | 134 to 172 ns | 100.8 uV/e- | 1.35 % |
+| small_cf: Committed, Cf 1.0 um, Cpz 4.47 um | 5.5 % | 120.5 uV/e- | 5.1 ns (3.6 %) | 6.8 % | 28 (6.9 %) | 120 to 160 ns | 122.1 uV/e- | 2.13 % |
+| mf2_cpz4.6: mf2 with Cpz 4.6 um | 5.8 % | 112.8 uV/e- | 5.8 ns (3.8 %) | 7.3 % | 23 (5.3 %) | 134 to 172 ns | 115.3 uV/e- | 2.45 % |
+
+Each row is `python3 -m study.matching.variant NAME` at commit 0c862b2 (the last three at commit 9ba0248), 40 samples of the match deck at tt, 27 C and the pulse deck at the nine points. study/matching/sets.py gives each set's edits. The set n11_cpz4.7 is the committed schematic with its devices named as the set names them. The spread of 40 samples is itself uncertain by about 11 %, so sets that differ by less than that have not been told apart.
+
+### Budgets
+
+| Budget | Committed | Met |
+| --- | --- | --- |
+| Peaking sigma at most 4 % | 5.06 ns, 3.60 % | yes |
+| Gain sigma near 2 % where the return needs it | 5.46 % | no, see below |
+| Nominal gain at ss, 85 C at least 118 uV/e- | 121.7 uV/e- | yes |
+| Peaking time 10 ns inside its window at the nine points | 120.1 to 161.1 ns | yes |
+| 570 e- peak spread at most 6 % | 6.8 % | no, see below |
+| Supply estimate at most 1.35 uA at every point | 1.207 uA at ff, 85 C (sizing) | yes |
+
+- **570 e- peak spread.** MRfs against its replica and the OUT replica against the shaper are the two largest shares (3.8 % and 4.0 % at one sigma with its fingers, from the sensitivity table). More MRfs units or more shaper and OUT replica fingers each cut it to 6.0 to 6.3 % (sets stacked_load3_k10, n11_cpz4.7_shaper12) but put more drain junctions or gate-drain capacitance across Cfs and took the ss, 85 C gain to 117.3 to 118.5 uV/e-. The review of the resized plan reached 5.85 % with a four-finger OUT replica on eight feed units and 56 replica units, for about 98 nA more supply current (M3). That would take the sizing's worst point over 1.35 uA. The row stays a listed miss at 0.068.
+- **Gain sigma.** At 5.5 % the lowest of 40 samples is 120.6 uV/e-, and three sigma at ss, 85 C stays over the limit. A gain sigma near 2 % would matter only once the return is trimmed, and it needs the spread above.
+
+### Pole-zero setting
+
+The nominal return changes sign with temperature: the 4000 e- pulse undershoots at -20 C and leaves a slow positive tail at 85 C. Cpz moves both together, so it can only centre them:
+
+| Copies and Cpz | tt, -20 C | ff, 85 C | Worst of nine points |
+| --- | --- | --- | --- |
+| 11, 4.6 um | -0.51 % | +2.25 % | 2.25 % |
+| 11, 4.7 um | -1.43 % | +1.72 % | 1.72 % |
+| 11, 4.8 um | -2.60 % | +1.17 % | 2.60 % |
+
+### Return over mismatch
+
+After a 4000 e- pulse Mf resets the preamplifier along its exponential characteristic and still carries about Cf n Ut / t at t = 1.5 us. A ratio error d of Mpz to Mf leaves d Cpz n Ut / t flowing through MRfs, so OUT moves by d Cpz n Ut R / t, with R the small-signal resistance of MRfs at rest, Ut over its reverse current. We measured k, the change of the 4000 e- return for each percent of the ratio, at tt, 27 C from N - 1, N and N + 1 copies (`sensitivity_k` in study/matching/variant.py):
+
+| Schematic | Returns at N - 1, N, N + 1 | k | Formula | Cpz, R, 4000 e- height |
+| --- | --- | --- | --- | --- |
+| Landed, N = 10 | -2.29, -0.64, +1.43 % | 0.186 %/% | 0.189 %/% | 43.2 fF, 47.2 MOhm, 288 mV |
+| Committed, N = 11 | -2.42, -0.65, +1.18 % | 0.198 %/% | 0.212 %/% | 47.0 fF, 43.5 MOhm, 257 mV |
+
+The formula takes n = 1.55, the slope factor of the Mf device at its lowest tabled current, and R from the replica current and the Mpz current of the pulse deck's operating point. tests/test_matching_study.py repeats the committed comparison and holds it within 25 %. k rose by 6 %, because Cpz and the MRfs conductance both rose while the 4000 e- peak fell.
+
+A single weak-inversion Mf of 0.84 um2 against eleven copies gives the ratio a sigma of about 27 %, against the (2 % - 0.65 %) / (3 k) = 2.3 % that the budget allows at tt, 27 C. With Mf, Mpz and the Mf replica taken out of the mismatch the return holds in every sample (1.62 % worst on the landed schematic), so the return is set by the pole-zero ratio. We made three attempts, each recorded with its 40 samples and its nine nominal points in the size-set table above (the committed schematic is the reference, 27 of 40 over 2 %):
+
+| Attempt | Change | k | Over 2 % of 40 (worst) | Nominal result |
+| --- | --- | --- | --- | --- |
+| 1. Real area on Mf and Mpz (mf2, then mf2_cpz4.6) | Mf, its replica and every Mpz copy doubled with m and mult together (22 copies), then Cpz 4.6 um | 0.224 and 0.230 %/% | 21 (6.6 %), then 23 (5.3 %) | Return 2.85 % at tt, -20 C, then 2.45 % at ff, 85 C. Gain at ss, 85 C 118.1 and 115.3 uV/e- |
+| 2. Shorter CR constant with slower amplifiers (short_cr) | MRfs replica 20 units (CR 0.71 times), load bias output 12 fingers (amplifiers 0.8 times) | 0.154 %/% | 23 (5.3 %) | Gain 100.8 uV/e- at ss, 85 C, 98.0 uV/e- in one sample |
+| 3. Less of the gain in the shaper (small_cf) | Cf 1.0 um with Cpz 4.47 um, so Cpz falls with the effective Cf at the same N | 0.198 %/% | 28 (6.9 %) | Return 2.13 % at ff, 85 C |
+
+Four times the Mf and Mpz area (mf4) failed the nominal return at tt, -20 C with 8.51 %, as the review of the matching plan had found for sixteen times (R28). None of the attempts brings the return near 2 % in every sample: the best lowers k by 22 % where the ratio spread is twelve times the budget. The row baseline_return_mismatch/schematic stays in signoff/pending with its best figure, 27 of 40 samples over 2 % and 7.19 % at worst on the committed schematic. A per-channel pole-zero trim (Mpz copies switched in half-copy steps, loaded with the threshold trim bits) is the fix the plan keeps for the next release.
+
+### Slow bias nodes
+
+The precharge of the bias and enable step sizes its drivers from these nodes. The capacitance is the imaginary part of each node's admittance at 1 MHz, from a 1 A AC probe on the node (study/matching/nodes.sp, `node_capacitance` in study/matching/variant.py, commit 9ba0248). The current is the node's bias at 27 C, which follows the law of IBIAS (0.84 times at -20 C).
+
+| Node | tt, 27 C | ss, -20 C | Before the resize, ss, -20 C | Bias current | Time to move 0.5 V at ss, -20 C |
+| --- | --- | --- | --- | --- | --- |
+| Replica sink (replica_sink) | 5.9 fF | 6.1 fF | 10.2 fF | 0.64 nA | 5.7 us |
+| Feedback divider (feedback_divider) | 36.4 fF | 35.3 fF | 35.3 fF | 0.66 nA | 32 us |
+| Mf gate (feedback_gate) | 69.8 fF | 80.2 fF | 78.8 fF | 45 pA | 1.06 ms |
+| MRfs gate (mrfs_gate) | 88.9 fF | 100.2 fF | 64.4 fF | 2.32 nA | 26 us |
+
+The MRfs gate gained 36 fF of capacitance but runs at almost four times the current, so it moves faster than before (63 us). The replica sink no longer carries the MRfs sink's gate. The IBIAS line now holds 43 reference and mirror fingers where it held 9, which the review of the resized plan found to settle in 12.5 us from 0 V at tt, -20 C (M5).
 
 ## Faults
 
-Each patch was run on the schematic with `signoff sim signoff/channel.toml pulse --schematic` at the three corners in a patched copy of the project. The faults check of the sign-off run gives the same verdicts.
+Each patch was run on the schematic at the nine points with the same edit as a study set (`python3 -m study.matching.variant fault_feedback_cap_doubled fault_resistor_width_x4 --samples 0` at commit 9ba0248). The faults check of the sign-off run catches all three entries.
 
-| Point | feedback_cap_doubled gain | feedback_cap_doubled return | resistor_width_x4 return | resistor_width_x4 gain |
-| --- | --- | --- | --- | --- |
-| tt, -20 C | 110.6 uV/e- | 5.36 % | 2.46 %, fails | 141.5 uV/e- |
-| tt, 27 C | 109.2 uV/e- | 4.12 % | 0.74 % | 139.6 uV/e- |
-| tt, 85 C | 107.7 uV/e- | 3.22 % | 0.45 % | 134.5 uV/e- |
-| ss, -20 C | 97.0 uV/e-, fails | 4.31 % | 0.64 % | 126.5 uV/e- |
-| ss, 27 C | 94.0 uV/e-, fails | 3.31 % | 0.25 % | 122.7 uV/e- |
-| ss, 85 C | 91.0 uV/e-, fails | 2.62 % | 0.62 % | 115.2 uV/e- |
-| ff, -20 C | 119.3 uV/e- | 6.29 % | 0.91 % | 148.8 uV/e- |
-| ff, 27 C | 118.7 uV/e- | 5.00 % | 0.35 % | 147.8 uV/e- |
-| ff, 85 C | 116.6 uV/e- | 3.85 % | 1.63 % | 142.8 uV/e- |
+| Point | feedback_cap_doubled gain | feedback_cap_doubled return | resistor_width_x4 return | resistor_width_x4 gain | resistor_width_x4 peaking |
+| --- | --- | --- | --- | --- | --- |
+| tt, -20 C | 99.3 uV/e-, fails | 5.32 % | 1.06 % | 130.5 uV/e- | 240 ns |
+| tt, 27 C | 98.5 uV/e-, fails | 3.99 % | 0.58 % | 120.3 uV/e- | 244 ns |
+| tt, 85 C | 96.1 uV/e-, fails | 3.00 % | 1.03 % | 103.6 uV/e- | 244 ns |
+| ss, -20 C | 88.2 uV/e-, fails | 4.14 % | 2.29 %, fails | 116.5 uV/e- | 265 ns |
+| ss, 27 C | 85.7 uV/e-, fails | 3.12 % | 1.58 % | 104.0 uV/e- | 263 ns |
+| ss, 85 C | 82.7 uV/e-, fails | 2.40 % | 1.21 % | 86.2 uV/e-, fails | 253 ns |
+| ff, -20 C | 106.3 uV/e- | 6.47 % | 0.71 % | 136.2 uV/e- | 216 ns |
+| ff, 27 C | 105.3 uV/e- | 4.98 % | 1.25 % | 126.2 uV/e- | 223 ns |
+| ff, 85 C | 100.9 uV/e- | 3.71 % | 2.20 %, fails | 108.0 uV/e- | 225 ns |
 
-- **feedback_cap_doubled** (Cf drawn 2.14 x 1.07 um) fails the gain row at the three ss points, as the sizing step predicted (87.4 to 124.3 uV/e- estimated). It also breaks the pole-zero ratio, so the return row fails at all nine points, but no fault entry judges that row.
-- **resistor_width_x4** (MRfs 1.68 um wide, its replica unchanged) fails the return row at tt, -20 C only, by 0.46 %. That catch is narrow and may not survive extraction.
-- **resistor_width_x4_gain** is a listed miss. The faulty gain never falls under 115.2 uV/e-, where the review of the plan expected 80 to 100 uV/e-. We have not analysed why it falls so little. The design stays as it is, and the entry stays in signoff/pending.
-
-The plan expected signoff to hold all three faults open until the layout exists. It judges them on the schematic instead: feedback_cap_doubled and resistor_width_x4 pass the faults check, so their pending rows were dropped, and only resistor_width_x4_gain stays open.
+- **feedback_cap_doubled** (Cf drawn 2.14 x 1.07 um) fails the gain row at six of nine points, where it failed three before the resize. The sizing script predicts 97.5 uV/e- at tt, 27 C.
+- **resistor_width_x4** (each MRfs unit 1.68 um wide with its shared junctions scaled, the replica unchanged) now fails the return row at two points and the gain row at ss, 85 C, so resistor_width_x4_gain is caught and its pending row is gone. With eight units the fault adds about 2.5 fF of drain junction across Cfs and gives MRfs four times the gate area, and the peaking time goes over 200 ns at every point, a row that no fault entry judges.
 
 ## Open items
 
-- **Gates that start slowly.** The Mf gate (about 53 fF fed by 45 pA) would take about 0.6 ms to move 0.5 V from a power-down, and the MRfs gate (about 53 fF at 0.61 nA) about 40 us. The decks start from the operating point, so the precharge of the bias and enable step must drive both.
-- **Mismatch.** No binding row is sampled, but the channel must work in every pixel. In a copy of the project with a stretch row of 40 samples on pulse.return_pct, `signoff sim signoff/channel.toml pulse --schematic --corner tt --at temp=27 --samples 40` gave a 4000 e- return over 2 % in 21 of 40 samples (largest 13.4 %), a gain of 92.6 to 194 uV/e- (sigma 13.4 %) and a peaking time sigma of 14.4 ns. The ratio of the Mpz to the Mf current spreads from 7.7 to 15.2, because one weak-inversion Mf of 0.84 um2 sets it. Scaling the sampled sigma by the square root of the gate area, a 2 % ratio would need about 80 times the Mf and Mpz area, more than a picofarad of gate on the preamplifier output, so a per-channel pole-zero trim or another cancellation is needed in a later step. The design review table carries this as W2 and W3.
-- **Supply.** With the discriminator's branches of the sizing step and both ITH branches, the estimate is 1.24 uA at ff, 85 C against 1.5 uA. The power deck of the bias and enable step will measure it.
-- **Train headroom.** At ff, 85 C the preamplifier output sits 0.47 V above VSS, and the input device's least saturation margin, 205 mV, comes at the 4000 e- pulse. The sizing script puts the Mf shift at the 1 MHz train of the discriminator step at 76 to 97 mV.
+- **Return over mismatch.** baseline_return_mismatch is out of reach without a pole-zero trim (section "Return over mismatch"). Even with the pole-zero devices out of the mismatch, the review of the resized plan found 12 of 40 samples over 2 % at ff, 85 C from the shaper's spread and the 1.72 % nominal (M2).
+- **Gain margin after extraction.** The review added 0.3 fF across Cfs and 5 fF on OUT at ss, 85 C and got 117.6 uV/e- and 182 ns (M4). The layout step must extract MRfs and the shaper before Cpz and N are set for good.
+- **Start-up.** The slow nodes above and the larger IBIAS line go to the bias, enable and precharge step.
+- **Mismatch at the extreme points.** The crossing study samples ss, 85 C, ff, -20 C and ff, 85 C.
+- **Train headroom.** At ff, 85 C the preamplifier output sits 0.47 V above VSS, and the input device's least saturation margin, 206 mV, comes at the 4000 e- pulse.
