@@ -149,7 +149,7 @@ A counting matrix needs every pixel to meet its rows. Three rows of the project'
 
 benches/match.sp runs one channel at the detector's 100 fA with a 1000 e- pulse at 0.2 us, a 4000 e- pulse at 10.2 us and a 570 e- pulse at 15.2 us, and prints match.peaking_ns, match.gain_uv_per_e, match.return_pct and match.threshold_peak_mv. The 4000 e- pulse must follow the 1000 e- pulse by the pulse deck's 10 us, because the preamplifier's state after the first pulse moves the return of the second. In a first version with the three pulses 2.5 to 5 us apart, the nominal return at tt, 27 C on the landed schematic read 0.80 % against the pulse deck's 0.64 %, while 10 us apart it reads the pulse deck's value to the last digit. The threshold pulse comes last, 5 us after the 4000 e- pulse, where the tail's slope moves its 100 mV peak by under 0.1 %.
 
-tests/test_match.py holds the deck's nominal figures at tt, 27 C to the pulse deck's (peaking within 2 ns, gain and return within 2 %), and its four figures to a hand calculation on a stand-in (tests/cases/standin_match.spice) with the return's step in both signs. The nominal figures at commit 9ba0248 are 139.1 ns, 136.0 uV/e-, 0.65 % and 87.6 mV, equal to the pulse deck's. The deck's cost is in doc/ci_budget.md.
+tests/test_match.py holds the deck's nominal figures at tt, 27 C to the pulse deck's (peaking within 2 ns, gain and return within 2 %), and its four figures to a hand calculation on a stand-in (tests/cases/standin_match.spice) with the return's step in both signs. The nominal figures at commit 9ba0248 are 139.1 ns, 136.0 uV/e-, 0.65 % and 87.4 mV, the first three equal to the pulse deck's. On a netlist with every finger written as an instance, as an extraction lists them, one run takes 13.3 s of CPU against 2.7 s with m, and the 40 samples 249.5 s on two cores (doc/ci_budget.md). Each finger then draws its own mismatch, and those 40 samples give a least gain of 119.1 uV/e-, peaking of 130.1 to 156.1 ns and a 570 e- peak spread of 6.2 %.
 
 ### Where the spread came from
 

@@ -6,24 +6,34 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 
 | Part | ngspice | DRC | LVS | Wall time |
 | --- | --- | --- | --- | --- |
-| `make deps` (packages already present) | 0 | 0 | 0 | 2.7 s |
-| `make cells` (20 devices, 8 pairs and 13 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 2.0 s |
-| `make unit` (pytest, with the family decks on every schematic through `signoff sim`, the mirrors deck twice, four hand decks of the device table, the preamplifier gm deck, three runs of the sizing script, the channel's noise deck at tt, and the pulse and noise decks on their stand-ins) | 21 | 0 | 0 | 38.0 s |
-| `make check-sweep` | 0 | 0 | 0 | 0.3 s |
-| `make check-rings` | 0 | 0 | 0 | 1.0 s |
-| `make check-centroid` | 0 | 0 | 0 | 0.7 s |
-| `make check-device-data` (one deck per process corner) | 3 | 0 | 0 | 2.9 s |
-| `make check-sizing` | 0 | 0 | 0 | 7.1 s |
-| `signoff run signoff/primitives.toml` | 9 | 82 | 41 | 30.1 s |
-| `signoff run signoff/channel.toml` (pulse and noise decks at nine points, three faults) | 48 | 0 | 0 | 116.0 s |
-| `make check-saturation` | 0 | 0 | 0 | 0.3 s |
-| Whole `.ci/run` | 81 | 82 | 41 | 211.2 s |
+| `make cells` (20 devices, 8 pairs and 13 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.4 s |
+| `make unit` (pytest, with the family decks on every schematic through `signoff sim`, the hand decks of the device table, the preamplifier gm deck, the sizing script, the channel's noise deck at tt, the pulse, noise and match decks on their stand-ins, the match deck against the pulse deck at tt, and the return's slope against N at tt) | 35 | 0 | 0 | 85.0 s |
+| `make check-sweep` | 0 | 0 | 0 | 0.2 s |
+| `make check-rings` | 0 | 0 | 0 | 0.8 s |
+| `make check-centroid` | 0 | 0 | 0 | 0.6 s |
+| `make check-device-data` (one deck per process corner) | 3 | 0 | 0 | 3.6 s |
+| `make check-sizing` | 0 | 0 | 0 | 5.9 s |
+| `signoff run signoff/primitives.toml` | 9 | 82 | 41 | 28.4 s |
+| `signoff run signoff/channel.toml` (pulse and noise decks at nine points, 40 match samples, three faults) | 85 | 0 | 0 | 172.2 s |
+| `make check-saturation` | 0 | 0 | 0 | 0.2 s |
+| Whole `.ci/run` | 132 | 82 | 41 | 321.2 s |
 
-The primitives run holds DRC in Magic and in KLayout for each of the 41 cells, one LVS and one RC extraction per cell, the devices, pairs and mirrors decks at tt, ss and ff (one ngspice process each), and two planted faults. The faults guard_ring_gap and pair_off_centroid each rebuild the cells and run their check once on a clean copy and once on a faulty one. The channel's run simulates the schematic, because the channel has no layout yet: 18 processes for the pulse and noise decks at tt, ss and ff, each at -20, 27 and 85 C, and 30 for its three faults, each of which runs the pulse deck on a patched copy. The faults take about 95 of its 116 s.
+The channel's run simulates the schematic, because the channel has no layout yet: 18 processes for the pulse and noise decks at tt, ss and ff, each at -20, 27 and 85 C, 40 for the match deck's mismatch samples at tt, 27 C, and 27 for its three faults, each of which runs the pulse deck at nine points on a patched copy. The 40 match samples take 48.6 s on their own (`signoff sim signoff/channel.toml match --schematic --corner tt`), and the faults about 99 s.
 
-The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 691e8b6, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, `make cells` as `make rebuild-cells` and `make deps` with its stamp removed. The Python packages were already installed. On a fresh machine pip adds lcapy, SciPy and SymPy, which took about 40 s on an earlier run. Against commit 06315e9 (62.7 s), the channel's sign-off run added 116 s and its unit tests 14 s. We did not measure the machine's other load, so the two tables compare only within themselves.
+The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit bd75b82, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, held to the same two cores, `make cells` as `make rebuild-cells`. The Python packages were already installed, so `make deps` was not timed again. The ngspice processes were counted in a second clean clone of the same commit, with a wrapper on PATH that logged each call. Against commit 691e8b6 (211.2 s), the match samples and their unit tests added about 100 s.
 
 The characterisation decks load only the kit's continuous transistor and capacitor models, about 0.2 s a process, where the combined library with its legacy models takes about 12 s.
+
+## Match deck after extraction
+
+An extracted netlist lists every finger, so the match deck's cost was measured on a copy of the committed schematic with every m written as single fingers, 191 transistors in all (`expand` in study/matching/variant.py), at commit bd75b82:
+
+| Netlist | One run, CPU | 40 samples on two cores |
+| --- | --- | --- |
+| Committed, fingers written with m | 2.7 s | 48.6 s |
+| Every finger an instance | 13.3 s | 249.5 s wall, 494.6 s CPU |
+
+The expanded netlist gives the same nominal figures to the last digit. Because each finger draws its own mismatch, its 40 samples differ from those of the m form: gain at least 119.1 uV/e-, peaking 130.1 to 156.1 ns, return at most 7.36 %, and a 570 e- peak spread of 6.2 %. RC extraction will add parasitic nodes on top of the fingers.
 
 ## Cell build
 
@@ -39,4 +49,4 @@ The earlier version of this note gave 7.5 s for the 14 cells of 0288efa. We time
 
 ## Headroom
 
-The whole run takes about three and a half minutes of the 60. Each ngspice process spends about 6 s reading the kit's models, so a deck costs about 20 s of CPU for each corner's three temperatures before any simulation, and a fault on a row of that deck costs as much again. The discriminator, power, train and offset decks of the next steps will add four decks at nine points, the precharge_open fault and 40 mismatch samples of the offset deck, which we expect to take a few more minutes. The resistors and capacitors decks of the primitive library will add about 20 s of CPU each. The sweep is capped with that in view.
+The whole run takes under six minutes of the 60. Each channel deck costs a few seconds of CPU at each point, and a fault on a row of that deck costs as much again. After extraction the 40 match samples will take about four minutes on two cores before any RC parasitics. The discriminator, power, train and offset decks of the next steps will add four decks at nine points, the precharge_open fault and 40 samples of the offset deck, which we expect to take a few more minutes. The resistors and capacitors decks of the primitive library will add about 20 s of CPU each. The sweep is capped with that in view.
