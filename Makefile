@@ -3,6 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CASES := $(sort $(wildcard tests/cases/*.yaml))
 MATCHED := tests/cases/pairs.yaml tests/cases/mirrors.yaml
+RINGED := $(filter-out tests/cases/capacitors.yaml,$(CASES))
 SOURCES := $(wildcard rinprim/*.py rinprim/*/*.py)
 PACKAGES := gdstk==1.0.2 PyYAML klayout numpy scipy lcapy pytest
 
@@ -36,7 +37,7 @@ check-sweep:
 
 # OWN CHECKS
 check-rings: cells
-	$(PYTHON) -m rinprim.checks.rings $$($(PYTHON) -m rinprim list --gds build $(CASES))
+	$(PYTHON) -m rinprim.checks.rings $$($(PYTHON) -m rinprim list --gds build $(RINGED))
 
 check-centroid: cells
 	$(PYTHON) -m rinprim.checks.centroid $$($(PYTHON) -m rinprim list --gds build $(MATCHED))

@@ -68,6 +68,13 @@ def test_substrate_ring_labelled_vdd_fails(tmp_path):
     assert len(problems) == 1 and "VDD" in problems[0]
 
 
+# A resistor's n-well follows its own bulk port, but the substrate is always ground.
+def test_well_ring_may_carry_the_bulk_port(tmp_path):
+    assert check_file(write(ring_cell("bulk", "pfet", "nwell", "BULK"), tmp_path)) == []
+    problems = check_file(write(ring_cell("substrate", net="BULK"), tmp_path))
+    assert len(problems) == 1 and "labelled BULK, not a ground name" in problems[0]
+
+
 # TWO RINGS
 @pytest.mark.parametrize("first", ["open", "closed"])
 def test_open_ring_beside_closed_ring(tmp_path, first):

@@ -66,3 +66,39 @@ def test_mirror_outputs_are_held_against_their_own_fingers():
     assert "Xcell1 ref1 out1_1 out1_2 0 0 bias" in deck
     assert "let error_out1_1 = 100 * abs(20 * i(Vout1_1) / (8 * i(Vref1)) - 1)" in deck
     assert "let error_out1_2 = 100 * abs(20 * i(Vout1_2) / (2 * i(Vref1)) - 1)" in deck
+
+
+def test_every_swept_resistor_and_capacitor_is_in_its_deck():
+    for family, figure, least in (("resistors", "r_error_pct", 4), ("capacitors", "c_error_pct", 7)):
+        deck = (ROOT / f"benches/{family}.sp").read_text()
+        cells = params.load(ROOT / f"tests/cases/{family}.yaml")
+        assert len(cells) >= least and deck.count(f'echo "{figure} = ') == len(cells)
+        for values in cells:
+            assert f" {values['cell']}\n" in deck
+    capacitors = params.load(ROOT / "tests/cases/capacitors.yaml")
+    assert sum(values["kind"] == "mom" for values in capacitors) >= 4
+    sizes = {(values["w"], values["l"]) for values in capacitors if values["kind"] == "mim"}
+    assert {(1000, 1000), (1075, 1075)} <= sizes
+
+
+def test_resistor_schematic_is_its_own_stack():
+    deck = sweep.resistors_deck([("resistors.yaml", {"cell": "stack", "device": "pfet", "w": 420, "l": 45000,
+                                                     "vgs": 0.8, "family": "resistors"})])
+    assert "Vgate1 g1 0 {vdd-0.8}" in deck
+    assert "Xcell1 cell1 g1 sp sp stack" in deck
+    assert "Xkit1_1 kit1 g1 kit1_1 sp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 nf=1 mult=1 m=1" in deck
+    assert "Xkit1_3 kit1_2 g1 sp sp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=15 nf=1 mult=1 m=1" in deck
+    assert "let error1 = 100 * abs(i(Vkit1) / i(Vcell1) - 1)" in deck
+
+
+def test_capacitor_references():
+    mom = {"cell": "fingers", "kind": "mom", "layers": ("met1",), "fingers": 2, "finger_w": 140, "finger_s": 140,
+           "length": 1140, "family": "capacitors"}
+    mim = {"cell": "plate", "kind": "mim", "w": 1000, "l": 2000, "family": "capacitors"}
+    deck = sweep.capacitors_deck([("capacitors.yaml", mim), ("capacitors.yaml", mom)])
+    assert "ac lin 1 1e+06 1e+06" in deck and "\nop\n" not in deck
+    assert "Xkit1 drive kit1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2" in deck
+    # 1 um of facing side and two 0.14 um tips at 44 aF/um over 0.39 um
+    assert "2 * pi * 1e+06 * 1.44410e-16" in deck or "2 * pi * 1e+06 * 1.4441e-16" in deck
+    cells = sweep.cells_toml([("c.yaml", mim), ("d.yaml", {"cell": "dev", "family": "devices"})])
+    assert 'name = "plate"\nbench = "capacitors"' in cells and cells.count('parasitics = "c"') == 1

@@ -3,11 +3,14 @@ import shutil
 from pathlib import Path
 
 from . import params
+from .capacitors import (draw_mim, draw_mom, magic_tech, mim_coefficients, mim_parameters, mim_value, mom_value,
+                         sidewall_coefficients)
 from .cell import Cell
 from .devices import draw_mos
 from .lef import write_lefs
 from .netlist import subckt
 from .pairs import draw_mirror, draw_pair, mirror_fingers
+from .resistors import draw_resistor
 from .rings import draw_ring
 
 BODY = {"nfet": ("ptap", "VSS"), "pfet": ("nwell", "VDD")}
@@ -16,8 +19,25 @@ VIEWS = (("gds", "gds"), ("spice", "spice"), ("lef", "lef"))
 
 def draw(values):
     cell = Cell(values["cell"])
+    if values["family"] == "capacitors":
+        if values["kind"] == "mim":
+            draw_mim(cell, values["w"], values["l"])
+            area, bias = mim_coefficients(mim_parameters())
+            cell.notes.append(f"kit value {mim_value(values['w'] / 1000, values['l'] / 1000, area, bias):.4f} fF "
+                              "at the nominal corner")
+        else:
+            draw_mom(cell, values)
+            cell.notes.append(f"expected {mom_value(values, sidewall_coefficients(magic_tech())):.4f} fF "
+                              "from A to B, from the kit's Magic sidewall coefficients (no element: "
+                              "Magic extracts none)")
+        return cell
     kind = values["device"]
     ring, body = BODY[kind]
+    if values["family"] == "resistors":
+        bulk = body if kind == "nfet" else "BULK"
+        draw_resistor(cell, kind, values["w"], values["l"], params.resistor_units(values["l"]), ("A", "G", "B", bulk))
+        draw_ring(cell, ring, bulk)
+        return cell
     if values["family"] == "devices":
         draw_mos(cell, kind, values["w"], values["l"], values["nf"], values["dummies"], nets=("D", "G", "S", body))
     elif values["family"] == "pairs":

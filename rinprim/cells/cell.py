@@ -57,11 +57,21 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    model: str
+    nets: tuple  # top plate first, then bottom plate
+    w: int
+    l: int
+
+
+@dataclass
 class Cell:
     name: str
     kit: object = field(default_factory=tech.kit)
     ports: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    notes: list = field(default_factory=list)   # comment lines for the netlist
 
     def __post_init__(self):
         self.gds = gdstk.Cell(self.name)
@@ -105,5 +115,5 @@ class Cell:
 
     def write_gds(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.gds)
+        library.add(self.gds, *self.gds.dependencies(True))
         library.write_gds(str(path))

@@ -1,3 +1,6 @@
+from .cell import Capacitor
+
+
 def _um(nm):
     return f"{nm / 1000:g}"
 
@@ -6,6 +9,7 @@ def subckt(cell, source=None):
     lines = []
     if source:
         lines.append(f"* {cell.name}, written by rinprim from {source}")
+    lines += [f"* {note}" for note in cell.notes]
     lines.append(f".subckt {cell.name} {' '.join(cell.port_names())}")
     # FINGERS
     # Each kit device is written as single fingers with m, the form that Magic
@@ -15,6 +19,9 @@ def subckt(cell, source=None):
     # the mismatch of one finger.
     for device in cell.devices:
         nets = " ".join(device.nets)
+        if isinstance(device, Capacitor):
+            lines.append(f"X{device.name} {nets} {device.model} w={_um(device.w)} l={_um(device.l)}")
+            continue
         size = f"w={_um(device.w)} l={_um(device.l)} nf=1 mult={device.nf} m={device.nf}"
         lines.append(f"X{device.name} {nets} {device.model} {size}")
     lines.append(".ends")

@@ -7,6 +7,7 @@ from . import gds
 
 GROUND = {"VSS", "VGND", "VNB", "VSUB", "GND"}
 SUPPLY = {"VDD", "VPWR", "VPB", "VCC"}
+WELL = SUPPLY | {"BULK"}     # a resistor's well may follow its own bulk port
 
 
 @dataclass
@@ -126,7 +127,7 @@ def check_cell(layout, top, kit):
             continue
         if kind is None:
             continue
-        wanted, word = (GROUND, "ground") if kind == "p+ substrate" else (SUPPLY, "supply")
+        wanted, word = (GROUND, "ground") if kind == "p+ substrate" else (WELL, "supply or bulk")
         wrong = [name for name in names if name.upper() not in wanted]
         for name in wrong:
             problems.append(f"{top.name}: {kind} ring at {where} is labelled {name}, not a {word} name")
