@@ -20,10 +20,17 @@ def test_stale_file_is_found(tmp_path):
     assert 'name = "rin_nfet_extra"' in (tmp_path / sweep.CELLS_TOML).read_text()
 
 
+def deck_cells(family):
+    """The family's own cells and the routed cells that name its deck."""
+    routed = [values for values in params.load(ROOT / "tests/cases/routed.yaml") if values["bench"] == family]
+    return params.load(ROOT / f"tests/cases/{family}.yaml"), routed
+
+
 def test_every_swept_device_is_in_the_deck():
     deck = (ROOT / "benches/devices.sp").read_text()
-    cells = params.load(ROOT / "tests/cases/devices.yaml")
+    cells, routed = deck_cells("devices")
     assert len(cells) >= 12
+    cells += routed
     assert deck.count('echo "id_error_pct = ') == len(cells)
     for values in cells:
         assert f" {values['cell']}\n" in deck
@@ -71,8 +78,10 @@ def test_mirror_outputs_are_held_against_their_own_fingers():
 def test_every_swept_resistor_and_capacitor_is_in_its_deck():
     for family, figure, least in (("resistors", "r_error_pct", 4), ("capacitors", "c_error_pct", 7)):
         deck = (ROOT / f"benches/{family}.sp").read_text()
-        cells = params.load(ROOT / f"tests/cases/{family}.yaml")
-        assert len(cells) >= least and deck.count(f'echo "{figure} = ') == len(cells)
+        cells, routed = deck_cells(family)
+        assert len(cells) >= least
+        cells += routed
+        assert deck.count(f'echo "{figure} = ') == len(cells)
         for values in cells:
             assert f" {values['cell']}\n" in deck
     capacitors = params.load(ROOT / "tests/cases/capacitors.yaml")

@@ -11,13 +11,30 @@ from .lef import write_lefs
 from .netlist import subckt
 from .pairs import draw_mirror, draw_pair, mirror_fingers
 from .resistors import draw_resistor
+from .route import Placement, routed_cell
 from .rings import draw_ring
 
 BODY = {"nfet": ("ptap", "VSS"), "pfet": ("nwell", "VDD")}
 VIEWS = (("gds", "gds"), ("spice", "spice"), ("lef", "lef"))
 
 
-def draw(values):
+def draw_routed(values, library):
+    """Place the primitives that a routed set names, from the other sets of the build, and join them."""
+    placements, drawn = [], {}
+    for instance, name, x, y in values["place"]:
+        if name not in library:
+            raise params.ParamError("-", values["cell"], "place", f"{instance}: no swept cell {name}")
+        if library[name]["family"] == "routed":
+            raise params.ParamError("-", values["cell"], "place", f"{instance}: {name} is itself a routed cell")
+        if name not in drawn:
+            drawn[name] = draw(library[name])
+        placements.append(Placement(instance, drawn[name], x, y))
+    return routed_cell(values["cell"], placements, values["nets"])
+
+
+def draw(values, library=None):
+    if values["family"] == "routed":
+        return draw_routed(values, library or {})
     cell = Cell(values["cell"])
     if values["family"] == "capacitors":
         if values["kind"] == "mim":
@@ -57,6 +74,7 @@ def build(paths, out, only=None):
             raise params.ParamError(path, values["cell"], "cell", f"the name is used in {seen[values['cell']]} too")
         seen[values["cell"]] = path
     chosen = [(path, values) for path, values in sets if not only or values["cell"] in only]
+    library = {values["cell"]: values for path, values in sets}
 
     # STAGE EVERY CELL
     # Nothing is placed until every cell of the build has its three views. A
@@ -69,7 +87,7 @@ def build(paths, out, only=None):
         jobs = []
         for path, values in chosen:
             name = values["cell"]
-            cell = draw(values)
+            cell = draw(values, library)
             cell.write_gds(staging / f"{name}.gds")
             (staging / f"{name}.spice").write_text(subckt(cell, Path(path).as_posix()))
             jobs.append((name, staging / f"{name}.gds", staging / f"{name}.lef"))

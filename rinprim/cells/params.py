@@ -303,6 +303,9 @@ def routed_form(values):
             return "bias", f"{net} is not a net of the cell"
         if role not in roles:
             return "bias", f"net {net}: {role} is not a role of the {values['bench']} deck ({', '.join(roles)})"
+    measured = "drain" if values["bench"] == "devices" else "end"
+    if list(values["bias"].values()).count(measured) != 1:
+        return "bias", f"the {values['bench']} deck measures exactly one {measured} net"
     if (values["vgs"] is None) != (values["bench"] != "resistors"):
         return "vgs", "the resistors deck needs it, and no other deck takes it"
     return None

@@ -4,6 +4,8 @@ from pathlib import Path
 
 from . import params
 from .capacitors import MIM_MODEL, magic_tech, mom_value, sidewall_coefficients
+from .build import draw
+from .cell import DrawError
 from .devices import MODELS
 from .pairs import mirror_fingers
 
@@ -28,10 +30,34 @@ def case_files(root=ROOT):
     return sorted((root / CASES).glob("*.yaml"))
 
 
+def routed_kind(values, library):
+    """nfet or pfet, the one kind of every transistor that a routed cell places."""
+    kinds = {library[name]["device"] for _, name, _, _ in values["place"] if "device" in library[name]}
+    if len(kinds) != 1:
+        raise params.ParamError(f"{CASES}/routed.yaml", values["cell"], "place",
+                                "a routed cell for a family deck places transistors of exactly one kind")
+    return kinds.pop()
+
+
+def routed_lines(index, values, cell, nodes, kit_nodes):
+    """The routed cell, and beside it its own devices as kit devices, each side on its own nodes."""
+    ports = cell.port_names()
+    lines = [f"Xcell{index} {' '.join(nodes[net] for net in ports)} {values['cell']}"]
+    for device in cell.devices:
+        nets = " ".join(kit_nodes.get(net, f"kit{index}_{net}") for net in device.nets)
+        if device.model == MIM_MODEL:
+            lines.append(f"Xkit{index}_{device.name} {nets} {device.model} w={device.w / 1000:g} l={device.l / 1000:g}")
+        else:
+            lines.append(f"Xkit{index}_{device.name} {nets} {device.model} w={device.w / 1000:g} "
+                         f"l={device.l / 1000:g} nf=1 mult={device.nf} m={device.nf}")
+    return lines
+
+
 def cells_toml(sets):
     lines = ["# " + GENERATED.format(source=CASES), ""]
     for source, values in sets:
-        lines += ["[[cell]]", f'name = "{values["cell"]}"', f'bench = "{values["family"]}"', f'reason = "{REASON}"']
+        bench = values["bench"] if values["family"] == "routed" else values["family"]
+        lines += ["[[cell]]", f'name = "{values["cell"]}"', f'bench = "{bench}"', f'reason = "{REASON}"']
         if values["family"] == "capacitors":
             lines.append('parasitics = "c"')
         lines.append("")
@@ -40,8 +66,8 @@ def cells_toml(sets):
 
 def deck(family, title, notes, bias, sets, instance, analysis="op"):
     """A family deck: its title and notes, the bias, then each swept cell with its measures."""
-    source = sets[0][0] if sets else f"{CASES}/{family}.yaml"
-    lines = [f"* {title}", "* " + GENERATED.format(source=source)]
+    sources = sorted({source for source, _ in sets}) or [f"{CASES}/{family}.yaml"]
+    lines = [f"* {title}", "* " + GENERATED.format(source=" and ".join(sources))]
     if notes:
         lines += ["*"] + [f"* {note}" for note in notes]
     lines += [""] + bias
@@ -54,8 +80,18 @@ def deck(family, title, notes, bias, sets, instance, analysis="op"):
     return "\n".join(lines)
 
 
-def devices_deck(sets):
+def devices_deck(sets, library=None, cells=None):
     def instance(index, values):
+        if values["family"] == "routed":
+            drain, gate, source = ("dn", "gn", "0") if routed_kind(values, library) == "nfet" else ("dp", "gp", "sp")
+            roles = {"gate": gate, "source": source}
+            nodes = {net: roles.get(role, f"cell{index}") for net, role in values["bias"].items()}
+            kit_nodes = {net: roles.get(role, f"kit{index}") for net, role in values["bias"].items()}
+            return [f"Vcell{index} {drain} cell{index} 0", f"Vkit{index} {drain} kit{index} 0"] + \
+                routed_lines(index, values, cells[values["cell"]], nodes, kit_nodes), [
+                f"let error{index} = 100 * abs(i(Vcell{index}) / i(Vkit{index}) - 1)",
+                f'echo "id_error_pct = $&error{index}"',
+            ]
         drain, gate, source = ("dn", "gn", "0") if values["device"] == "nfet" else ("dp", "gp", "sp")
         w, l, nf = values["w"] / 1000, values["l"] / 1000, values["nf"]
         model = MODELS[values["device"]]
@@ -120,9 +156,24 @@ def mirrors_deck(sets):
                 bias, sets, instance)
 
 
-def resistors_deck(sets):
+def resistors_deck(sets, library=None, cells=None):
     def instance(index, values):
         gate = f"g{index}"
+        if values["family"] == "routed":
+            kind = routed_kind(values, library)
+            end, low = ("dn", "0") if kind == "nfet" else ("dp", "sp")
+            bias = f"{{vdd-{values['vgs']:g}}}" if kind == "pfet" else f"{values['vgs']:g}"
+            roles = {"gate": gate, "low": low}
+            nodes = {net: roles.get(role, f"cell{index}" if role == "end" else f"cell{index}_{net}")
+                     for net, role in values["bias"].items()}
+            kit_nodes = {net: roles.get(role, f"kit{index}" if role == "end" else f"kit{index}_{net}")
+                         for net, role in values["bias"].items()}
+            return [f"Vgate{index} {gate} 0 {bias}", f"Vcell{index} {end} cell{index} 0",
+                    f"Vkit{index} {end} kit{index} 0"] + routed_lines(index, values, cells[values["cell"]], nodes,
+                                                                       kit_nodes), [
+                f"let error{index} = 100 * abs(i(Vkit{index}) / i(Vcell{index}) - 1)",
+                f'echo "r_error_pct = $&error{index}"',
+            ]
         if values["device"] == "nfet":
             end, low, bias = "dn", "0", f"Vgate{index} {gate} 0 {values['vgs']:g}"
         else:
@@ -179,6 +230,7 @@ def capacitors_deck(sets):
                 bias, sets, instance, analysis=f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
 
 
+ROUTED_DECKS = ("devices", "resistors")
 DECKS = {"devices": devices_deck, "pairs": pairs_deck, "mirrors": mirrors_deck,
          "resistors": resistors_deck, "capacitors": capacitors_deck}
 
@@ -186,9 +238,13 @@ DECKS = {"devices": devices_deck, "pairs": pairs_deck, "mirrors": mirrors_deck,
 def generated(root=ROOT):
     """Generated path (relative to the project) and its text."""
     sets = [(path.relative_to(root).as_posix(), values) for path in case_files(root) for values in params.load(path)]
+    library = {values["cell"]: values for _, values in sets}
+    cells = {values["cell"]: draw(values, library) for _, values in sets if values["family"] == "routed"}
     files = {CELLS_TOML: cells_toml(sets)}
     for family, deck in DECKS.items():
-        files[f"benches/{family}.sp"] = deck([(source, values) for source, values in sets if values["family"] == family])
+        chosen = [(source, values) for source, values in sets
+                  if values["family"] == family or (values["family"] == "routed" and values["bench"] == family)]
+        files[f"benches/{family}.sp"] = deck(chosen, library, cells) if family in ROUTED_DECKS else deck(chosen)
     return files
 
 
@@ -200,7 +256,7 @@ def main(argv=None):
     root = Path(args.root)
     try:
         files = generated(root)
-    except params.ParamError as error:
+    except (params.ParamError, DrawError) as error:
         print(f"rinprim.cells.sweep: {error}", file=sys.stderr)
         return 1
     stale = []
