@@ -12,15 +12,18 @@ from rinprim.cells.sweep import ROOT
 
 
 def sweep(family):
-    return [values for path in sorted((ROOT / "tests/cases").glob("*.yaml")) for values in params.load(path)
-            if values["family"] == family]
+    """The family's cells and the routed cells that name its deck, in the deck's order."""
+    sets = [values for path in sorted((ROOT / "tests/cases").glob("*.yaml")) for values in params.load(path)]
+    return ([values for values in sets if values["family"] == family]
+            + [values for values in sets if values["family"] == "routed" and values["bench"] == family])
 
 
 @pytest.fixture
 def project(tmp_path):
     """A copy of the configuration, the decks and the built schematics, to plant a fault in."""
     spice = ROOT / "build/spice"
-    cells = [values["cell"] for family in ("devices", "pairs", "mirrors") for values in sweep(family)]
+    cells = [values["cell"] for family in ("devices", "pairs", "mirrors", "resistors", "capacitors")
+             for values in sweep(family)]
     missing = [cell for cell in cells if not (spice / f"{cell}.spice").is_file()]
     assert not missing, f"no schematic of {', '.join(missing)}; run make cells first"
     copy = tmp_path / "project"
@@ -107,3 +110,45 @@ def test_exact_mirrors_and_a_short_output_is_seen(project, short, instance, fing
             assert abs(figure - error) < 0.01
         else:
             assert figure < 0.001, (cell, index)
+
+
+# RESISTORS
+# The 8 um nfet drawn at 16 um in its schematic has about twice the channel
+# resistance of its kit stack, so the figure reads about 100 %. A deck that
+# took the ratio the other way would read about 50 %.
+def test_resistor_schematics_match_their_stack_and_a_long_unit_is_seen(project):
+    long = "rin_rnfet_w0p42_l8"
+    path = project / f"build/spice/{long}.spice"
+    path.write_text(path.read_text().replace(" l=8 ", " l=16 "))
+    cells = sweep("resistors")
+
+    run, figures = simulate(project, "resistors", "r_error_pct")
+    assert run.returncode == 1 and "row resistor_value, missed on the schematic" in run.stdout, run.stdout
+    assert len(figures) == len(cells)
+    for values, figure in zip(cells, figures):
+        if values["cell"] == long:
+            assert 90 < figure < 110
+        else:
+            assert figure < 0.001, values["cell"]
+
+
+# CAPACITORS
+# A 1 um MIM drawn 2 um wide in its schematic holds 2.15 x 1.15 against
+# 1.15 x 1.15 um2 of the kit's biased plate, 86.96 % more. A MOM's schematic
+# holds no element, so on the schematic it reads 100 %.
+def test_mim_schematics_match_the_kit_and_a_wide_plate_is_seen(project):
+    wide = "rin_mim_w1_l1"
+    path = project / f"build/spice/{wide}.spice"
+    path.write_text(path.read_text().replace(" w=1 l=1", " w=2 l=1"))
+    cells = sweep("capacitors")
+
+    run, figures = simulate(project, "capacitors", "c_error_pct")
+    assert run.returncode == 1 and "row capacitor_value, missed on the schematic" in run.stdout, run.stdout
+    assert len(figures) == len(cells)
+    for values, figure in zip(cells, figures):
+        if values["cell"] == wide:
+            assert abs(figure - 100 * (2.15 / 1.15 - 1)) < 0.05
+        elif values["kind"] == "mom":
+            assert abs(figure - 100) < 1e-6, values["cell"]
+        else:
+            assert figure < 0.001, values["cell"]

@@ -29,7 +29,7 @@ make test   # make, the unit tests, the own checks, signoff run of the primitive
 
 | Path | Contents |
 | --- | --- |
-| rinprim/cells/ | The primitive library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), rings, netlists, LEF, the build and the sweep |
+| rinprim/cells/ | The primitive library: layer map and rules (tech), parameter sets (params), cells, devices, matched pairs and mirrors (pairs), resistor transistors (resistors), MIM and MOM capacitors (capacitors), rings, the strap router (route), netlists, LEF, the build and the sweep |
 | rinprim/channel/ | The channel's design tools: device characterisation (characterise), sizing (sizing, chain), the lcapy model (model) and the saturation check (saturation) |
 | rinprim/checks/ | Own layout checks that read only the GDS |
 | channel/ | The channel's schematic (channel.spice), its design values (design.yaml) and the device table measured from the kit (device_data/, generated) |
@@ -79,17 +79,40 @@ Pairs and mirrors are swept in tests/cases/pairs.yaml and tests/cases/mirrors.ya
   outputs: [8, 2]            # fingers of each output, instead of ratios
 ```
 
+Resistor transistors, capacitors and routed cells are swept in tests/cases/resistors.yaml, tests/cases/capacitors.yaml and tests/cases/routed.yaml:
+
+```yaml
+- cell: rin_rpfet_w0p42_l60
+  device: pfet
+  w: 0.42
+  l: 60                      # whole length, drawn as three 20 um units in series
+  vgs: 1.2                   # gate bias of the resistors deck
+- cell: rin_mim_w1p075_l1p075
+  kind: mim
+  w: 1.075                   # top plate, 1 um (capm.1) to 20 um (capm.6)
+  l: 1.075
+- cell: rin_mom_m1m2_f8_w0p14_s0p14_l5
+  kind: mom
+  layers: [met1, met2]       # adjacent metals, lowest first
+  fingers: 8
+  finger_w: 0.14
+  finger_s: 0.14
+  length: 5
+```
+
+A routed set places swept cells and joins their ports with the strap router, and doc/primitives.md shows one. A route that cannot be made legally stops the build with a message that names the two ports and the blocking shape, and nothing is written.
+
 A mirror given as ratios may name its reference's fingers. Without one it takes the smallest reference that draws the ratios in one symmetric row, and doc/primitives.md gives the rule. A set of fingers that no symmetric row holds is refused with a message that names one that does.
 
 A missing or unknown key, a length off the 5 nm grid or below its rule, and YAML that cannot be read stop the build with one message that names the file, the cell, the key and the rule. Every file is checked before anything is drawn. The views are placed only when every cell of the build has all three, so a cell that fails to draw or to get its LEF leaves every earlier output as it was. The Magic run that writes the LEFs times out after 60 s plus 10 s per cell.
 
-After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.toml and the three family decks (benches/devices.sp, benches/pairs.sp and benches/mirrors.sp), and a unit test and `make check-sweep` fail while they are stale.
+After a change to tests/cases, `make sweep` rewrites signoff/primitives.cells.toml and the five family decks (benches/devices.sp, pairs.sp, mirrors.sp, resistors.sp and capacitors.sp), and a unit test and `make check-sweep` fail while they are stale.
 
 ## Own checks
 
 | Target | Check |
 | --- | --- |
-| `make check-rings` | Every diffusion of every swept cell lies inside a closed tap ring, each ring has one hole, and each ring is tied through its contacts to met1 that carries a supply label of its polarity |
+| `make check-rings` | Every diffusion of every swept cell lies inside a closed tap ring, each ring has one hole, and each ring is tied through its contacts to met1 that carries a supply label of its polarity (an n-well ring may carry a resistor's BULK port). The MIM and MOM capacitors have no diffusion and no ring, so they are left out |
 | `make check-centroid` | The devices of every swept pair and mirror, found from the GDS alone, have area-weighted gate centroids within 5 nm of each other in x and in y. Pairs and mirrors are found from their shared nets, or named with `python3 -m rinprim.checks.centroid --match DA,DB CELL.gds` |
 
 ## Channel sizing

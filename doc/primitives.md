@@ -1,4 +1,4 @@
-# Thick-oxide devices, pairs, mirrors and guard rings
+# Thick-oxide devices, pairs, mirrors, resistors, capacitors, guard rings and the strap router
 
 ## Device drawing
 
@@ -190,3 +190,102 @@ Two limits remain. A tail of the pair's own finger size makes the group ambiguou
 ## Ring check
 
 `make check-rings` reads only the GDS of every swept cell. It merges the tap layer, and every diffusion must lie in the hole of a tap polygon with exactly one hole. The ring's polarity comes from its implant and well, and the ring must reach met1 through licon, li1 and mcon, where a label of its polarity (VSS, VGND, VNB, VSUB or GND for p+, VDD, VPWR, VPB or VCC for an n-well ring) must sit. The fault guard_ring_gap cuts a 0.3 um gap into the right side of every ring, and the check then reports "open ring" for each cell.
+
+## Resistor transistors
+
+A resistor transistor is a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with its gate, bulk and both ends as ports. The kit's thick-oxide models are binned up to l = 20.2 um, so a resistor of up to 20 um is one device, and a longer one is drawn as the fewest equal units of at most 20 um in series on one diffusion (60 um is three units of 20 um). A length that does not split into units on the 5 nm grid is refused, and the message names the unit count. The units share the diffusion, and each inner column is contacted to li1 alone, so it is a node of the stack and nothing else. The two end columns are strapped on met1 to a 0.4 um pad below the diffusion, A on the left and B on the right. A poly bar above the diffusion joins the gates, with a contact over each unit, and li1 along the bar carries the gate to a met1 pad above end A. The netlist lists each unit, so LVS matches the stack device by device.
+
+| Port | Function |
+| --- | --- |
+| A | End A, the left end column |
+| G | Gate of every unit |
+| B | End B, the right end column |
+| VSS | Bulk and p+ ring (nfet) |
+| BULK | Bulk and n-well ring (pfet) |
+
+The n-well ring of a pfet resistor carries its own BULK port, because a resistor such as MRfs has its well on a signal (OUT), and `make check-rings` accepts BULK as the label of an n-well ring. The nfet's bulk is the substrate, so it stays VSS.
+
+resistors.r_error_pct is the absolute difference in % between the channel resistance of the extracted cell (parasitics "rc") and its own schematic, at 10 mV across the ends and the gate bias that the parameter set names (vgs, a magnitude for the pfet), with end B and the bulk on the source rail. The limit is 2 %. The channel resistance is megaohms to gigaohms, so the 0.66 kohm that Magic extracts from each end's label to the device hardly counts.
+
+| Cell | vgs (V) | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| rin_rnfet_w0p42_l8 | 1.0 | 0.049 | 0.037 | 0.063 |
+| rin_rnfet_w0p42_l20 | 0.7 | 0.0025 | 0.0033 | 0.0024 |
+| rin_rnfet_w1_l45 | 1.2 | 0.020 | 0.018 | 0.022 |
+| rin_rpfet_w0p42_l2 | 0.8 | 0.0071 | 0.0040 | 0.014 |
+| rin_rpfet_w0p42_l20 | 1.0 | 0.0089 | 0.0064 | 0.012 |
+| rin_rpfet_w0p42_l60 | 1.2 | 0.012 | 0.0098 | 0.014 |
+| rin_routed_rpfet_filter | 1.0 | 0.0097 | 0.0075 | 0.013 |
+
+The figures of this and the next two sections come from `signoff run signoff/primitives.toml` at commit ba4a2f1, which ended SIGNOFF PASS with every cell clean in drc in Magic and KLayout, lvs, pex, lef and original.
+
+## MIM capacitors
+
+A MIM is sky130_fd_pr__cap_mim_m3_1 with its top plate (capm) w by l, from the capm.1 minimum of 1 um up to the capm.6 maximum of 20 um on each side. The met3 bottom plate encloses the top plate by 0.14 um (capm.3) and runs out 0.6 um to the left into a tab that carries BOT. Via3 cuts at their smallest pitch fill the top plate 0.14 um inside its edge (capm.4), under a met4 plate that carries TOP. The netlist gives the top plate first (XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=1) and a comment with the kit's nominal value. That value is 2 fF/um2 times (w + 0.15 um) times (l + 0.15 um), from the kit's area coefficient and edge bias, so the smallest MIM (1 um square) is 2.645 fF and the 1.075 um square of Cf is 3.001 fF.
+
+| Port | Function |
+| --- | --- |
+| TOP | Top plate, on met4 |
+| BOT | Bottom plate, on the met3 tab |
+
+capacitors.c_error_pct is the absolute difference in % between the capacitance of the extracted cell (parasitics "c") and the value stated for it, read from a 1 MHz small-signal run. One plate is driven and the current is read in the other at 0 V, so capacitance to the substrate is not counted. A MIM is held against the kit device of its size at the same corner. The limit is 15 %.
+
+| Cell | tt | ss | ff |
+| --- | --- | --- | --- |
+| rin_mim_w1_l1 | 5.15 | 3.94 | 6.88 |
+| rin_mim_w1p075_l1p075 | 5.14 | 3.97 | 6.78 |
+| rin_mim_w4p7_l4p7 | 4.56 | 3.93 | 5.33 |
+| rin_mim_w10_l2 | 4.46 | 3.79 | 5.29 |
+| rin_mim_w20_l20 | 4.29 | 3.82 | 4.87 |
+
+Magic adds the met4 plate's overlap of the bottom plate (84 aF/um2) to the device, although the top plate lies between them, so every MIM reads about 4.2 % high, and the fringe of the met4 edges adds more on the small plates. The figure is highest at ff, where the kit's edge bias makes the device smaller and the extracted parasitics stay the same. The 1 um plate at ff, 6.88 %, is the worst of the sweep.
+
+## MOM capacitors
+
+A MOM is a set of interdigitated fingers, the same on every layer of one to three adjacent metals from met1 to met3. Plate A's fingers rise from a 0.4 um bus below and plate B's hang from a bus above, each stopping one finger spacing short of the other bus, and rows of vias on both buses join the layers. Both ports are on the lowest layer. The finger width and spacing must meet the widest rule of the layers (0.3 um with met3), and the fingers must be at least 1 um long.
+
+Magic extracts no device for a MOM, so its netlist holds the two ports and no element, with the expected value in a comment. We state that value from the kit's Magic sidewall coefficients for each layer (44 aF/um with a 0.25 um offset on met1, 50 and 0.3 on met2, 74 and 0.4 on met3). Magic gives two facing edges of one metal, d um apart over L um, cap times L over (d + offset). On each layer the fingers face each other over their length less the tip gap, and every tip faces the other bus. Stacking the same plate on every layer leaves no coupling between layers in Magic's extraction, which we checked on a two-layer trial structure (5.705 fF against 2.842 fF and 2.863 fF for its two layers alone).
+
+| Cell | Stated (fF) | tt, ss and ff |
+| --- | --- | --- |
+| rin_mom_m1_f4_w0p14_s0p14_l2 | 0.693 | 1.12 |
+| rin_mom_m1m2_f8_w0p14_s0p14_l5 | 7.958 | 0.21 |
+| rin_mom_m2m3_f10_w0p3_s0p3_l10 | 17.07 | 0 |
+| rin_mom_m1m3_f6_w0p3_s0p3_l4 | 5.462 | 1.00 |
+| rin_mom_m1m2_f21_w0p2_s0p2_l20 | 79.15 | 0 |
+
+Extraction uses the nominal coefficients at every corner, so a MOM's figure does not change with the corner. Because Magic applies the formula that we state, the figure holds only what the formula leaves out, the coupling of the bus edges between the fingers, and it reads 0 to five digits on two cells. The sign-off run's values.csv holds nine capacitor figures per corner for the ten cells, because the two figures of 0 are one value there. The statement itself is held against a hand calculation in tests/test_capacitors.py.
+
+## Strap router
+
+rinprim joins named ports of placed primitives with Manhattan straps on met2 to met4 and via stacks down to the ports' own metal. A routed set in tests/cases/routed.yaml places swept cells by their names at an origin in um, lists each net's instance ports in order, and gives each net its place (bias) in the family deck that the cell names. The nets become the routed cell's ports in the order of the file, and the netlist lists every device of the placed cells, renamed by instance.
+
+```yaml
+- cell: rin_routed_nfet_pair_mim
+  bench: devices
+  place:
+    - {name: M1, cell: rin_nfet_w2_l0p5_nf1, x: 0, y: 0}
+    - {name: M2, cell: rin_nfet_w2_l0p5_nf1, x: 8, y: 0}
+    - {name: C1, cell: rin_mim_w1p075_l1p075, x: 4.5, y: 8}
+  nets:
+    D: [M1.D, M2.D]
+    G: [M1.G, M2.G, C1.TOP]
+    S: [M1.S, M2.S]
+    VSS: [M1.VSS, M2.VSS, C1.BOT]
+  bias: {D: drain, G: gate, S: source, VSS: source}
+```
+
+A net is joined as a chain in its listed order. For each link the router tries, in a fixed order, a straight strap on met2, met3 or met4 where the pins line up, then an L on two adjacent layers (met2 and met3, then met3 and met4), then a detour of three straps on tracks outside both primitives. Straps are 0.23 um wide on met2 and 0.3 um on met3 and met4, with one cut per via at the kit's size, and every landing pad meets its via's enclosures and its metal's least area. A pad too large for its pin, as on a ring's 0.23 um met1, overhangs away from the primitive. Each new shape is held against every shape already there, on its layer and its via layer, at the layer's spacing, and against every MIM plate at capm.11 (met3 of another net, 1.34 um), capm.5 and capm.8 (cuts, 0.14 um) and 0.14 um for met2. The met2 and met3 over a short pin are kept free for that pin's own net until it is routed. Every link is planned before anything is drawn, and a link that no candidate makes legally stops the build with a message that names its two ports and the shape that blocked the first candidate:
+
+```
+rinprim: cannot join M1.D to M2.D: met1 pad blocked by met1 of M2 at (0.53, -0.09)-(0.76, 2.365) um
+```
+
+The router is greedy, one net at a time in the order given, with no rip-up, and it does not check wide-metal spacing or placements against each other.
+
+| Routed cell | Places | Deck | tt | ss | ff |
+| --- | --- | --- | --- | --- | --- |
+| rin_routed_nfet_pair_mim | two nfets (w = 2 um, l = 0.5 um) in parallel and the 3 fF MIM from gate to ground | devices.id_error_pct against two kit devices | 0.99 | 0.72 | 1.24 |
+| rin_routed_rpfet_filter | two 20 um pfet resistors in series and the 3 fF MIM from their middle to the bulk | resistors.r_error_pct against two kit devices in series | 0.0097 | 0.0075 | 0.013 |
+
+The nfet pair loses 0.12 to 0.15 % more than one of its nfets alone, in the straps between them.
