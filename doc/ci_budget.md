@@ -6,21 +6,21 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 
 | Part | ngspice | DRC | LVS | Wall time |
 | --- | --- | --- | --- | --- |
-| `make cells` (20 devices, 8 pairs and 13 mirrors, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 1.4 s |
+| `make cells` (20 devices, 8 pairs, 13 mirrors, 6 resistors, 10 capacitors and 2 routed cells, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 2.2 s |
 | `make unit` (pytest, with the family decks on every schematic through `signoff sim`, the hand decks of the device table, the preamplifier gm deck, the sizing script, the channel's noise deck at tt, the pulse, noise and match decks on their stand-ins, the match deck against the pulse deck at tt, and the return's slope against N at tt) | 35 | 0 | 0 | 85.0 s |
 | `make check-sweep` | 0 | 0 | 0 | 0.2 s |
 | `make check-rings` | 0 | 0 | 0 | 0.8 s |
 | `make check-centroid` | 0 | 0 | 0 | 0.6 s |
 | `make check-device-data` (one deck per process corner) | 3 | 0 | 0 | 3.6 s |
 | `make check-sizing` | 0 | 0 | 0 | 5.9 s |
-| `signoff run signoff/primitives.toml` | 9 | 82 | 41 | 28.4 s |
+| `signoff run signoff/primitives.toml` (five family decks at tt, ss and ff) | 15 | 118 | 59 | 35.6 s |
 | `signoff run signoff/channel.toml` (pulse and noise decks at nine points, 40 match samples, three faults) | 85 | 0 | 0 | 172.2 s |
 | `make check-saturation` | 0 | 0 | 0 | 0.2 s |
-| Whole `.ci/run` | 132 | 82 | 41 | 321.2 s |
+| Whole `.ci/run` | 140 | 118 | 59 | 330.5 s |
 
 The channel's run simulates the schematic, because the channel has no layout yet: 18 processes for the pulse and noise decks at tt, ss and ff, each at -20, 27 and 85 C, 40 for the match deck's mismatch samples at tt, 27 C, and 27 for its three faults, each of which runs the pulse deck at nine points on a patched copy. The 40 match samples take 48.6 s on their own (`signoff sim signoff/channel.toml match --schematic --corner tt`), and the faults about 99 s.
 
-The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit bd75b82, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, held to the same two cores, `make cells` as `make rebuild-cells`. The Python packages were already installed, so `make deps` was not timed again. The ngspice processes were counted in a second clean clone of the same commit, with a wrapper on PATH that logged each call. Against commit 691e8b6 (211.2 s), the match samples and their unit tests added about 100 s.
+The primitive library's rows, and the whole run, were renewed for the resistors, capacitors and routed cells. The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 4f011e9 in a clean clone in /tmp, where the lock check does not apply, and `make cells` (as `make rebuild-cells`) and the primitives run were timed alone at the same commit, held to two other cores. The ngspice counts of those two rows and of the whole run were added up from the decks (five decks at three corners, and two more unit tests on the family decks), not logged. The other rows are from the earlier measurement at commit bd75b82. That measurement ran `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit bd75b82, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, held to the same two cores, `make cells` as `make rebuild-cells`. The Python packages were already installed, so `make deps` was not timed again. The ngspice processes were counted in a second clean clone of the same commit, with a wrapper on PATH that logged each call. Against commit 691e8b6 (211.2 s), the match samples and their unit tests added about 100 s.
 
 The characterisation decks load only the kit's continuous transistor and capacitor models, about 0.2 s a process, where the combined library with its legacy models takes about 12 s.
 
