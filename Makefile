@@ -7,7 +7,7 @@ RINGED := $(filter-out tests/cases/capacitors.yaml,$(CASES))
 SOURCES := $(wildcard rinprim/*.py rinprim/*/*.py)
 PACKAGES := gdstk==1.0.2 PyYAML klayout numpy scipy lcapy pytest
 
-.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid device-data check-device-data check-sizing check-saturation unit test clean
+.PHONY: all deps cells rebuild-cells sweep check-sweep check-rings check-centroid device-data check-device-data check-sizing check-saturation calibrate check-ith check-discriminator unit test clean
 
 all: deps cells
 
@@ -57,6 +57,17 @@ check-sizing: build/.deps
 check-saturation: build/.deps
 	$(PYTHON) -m rinprim.channel.saturation build/signoff/channel/spec/pulse
 
+# Reads the pulse and offset decks' runs of the last sign-off run of the channel.
+check-discriminator: build/.deps
+	$(PYTHON) -m rinprim.channel.discriminator build/signoff/channel/spec
+
+# THRESHOLD CALIBRATION
+calibrate: build/.deps
+	$(PYTHON) -m rinprim.channel.calibrate --write
+
+check-ith: build/.deps
+	$(PYTHON) -m rinprim.channel.calibrate --check
+
 # TESTS AND SIGN-OFF
 unit: cells
 	$(PYTHON) -m pytest -q -rx tests
@@ -68,9 +79,11 @@ test: all
 	$(MAKE) check-centroid
 	$(MAKE) check-device-data
 	$(MAKE) check-sizing
+	$(MAKE) check-ith
 	signoff run signoff/primitives.toml
 	signoff run signoff/channel.toml
 	$(MAKE) check-saturation
+	$(MAKE) check-discriminator
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

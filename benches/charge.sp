@@ -14,7 +14,8 @@ Cdet250 in250 0 20f
 Ileak250 0 in250 100f
 Iq250 0 in250 PULSE(0 {250*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Bib250 vdd ibias250 I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias250)-0.1)/0.025))}
-Rith250 ith250 0 1G
+Bith250 vdd ith250 I={ith*0.5*(1+tanh((v(vdd,ith250)-0.1)/0.025))}
+Cdout250 dout250 0 5f
 Rdout250 dout250 0 1G
 
 X500 in500 out500 dout500 en ibias500 ith500 vdd 0 rin_channel
@@ -22,7 +23,8 @@ Cdet500 in500 0 20f
 Ileak500 0 in500 100f
 Iq500 0 in500 PULSE(0 {500*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Bib500 vdd ibias500 I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias500)-0.1)/0.025))}
-Rith500 ith500 0 1G
+Bith500 vdd ith500 I={ith*0.5*(1+tanh((v(vdd,ith500)-0.1)/0.025))}
+Cdout500 dout500 0 5f
 Rdout500 dout500 0 1G
 
 X1000 in1000 out1000 dout1000 en ibias1000 ith1000 vdd 0 rin_channel
@@ -30,7 +32,8 @@ Cdet1000 in1000 0 20f
 Ileak1000 0 in1000 100f
 Iq1000 0 in1000 PULSE(0 {1000*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Bib1000 vdd ibias1000 I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias1000)-0.1)/0.025))}
-Rith1000 ith1000 0 1G
+Bith1000 vdd ith1000 I={ith*0.5*(1+tanh((v(vdd,ith1000)-0.1)/0.025))}
+Cdout1000 dout1000 0 5f
 Rdout1000 dout1000 0 1G
 
 X2000 in2000 out2000 dout2000 en ibias2000 ith2000 vdd 0 rin_channel
@@ -38,7 +41,8 @@ Cdet2000 in2000 0 20f
 Ileak2000 0 in2000 100f
 Iq2000 0 in2000 PULSE(0 {2000*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Bib2000 vdd ibias2000 I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias2000)-0.1)/0.025))}
-Rith2000 ith2000 0 1G
+Bith2000 vdd ith2000 I={ith*0.5*(1+tanh((v(vdd,ith2000)-0.1)/0.025))}
+Cdout2000 dout2000 0 5f
 Rdout2000 dout2000 0 1G
 
 X4000 in4000 out4000 dout4000 en ibias4000 ith4000 vdd 0 rin_channel
@@ -46,7 +50,8 @@ Cdet4000 in4000 0 20f
 Ileak4000 0 in4000 100f
 Iq4000 0 in4000 PULSE(0 {4000*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Bib4000 vdd ibias4000 I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias4000)-0.1)/0.025))}
-Rith4000 ith4000 0 1G
+Bith4000 vdd ith4000 I={ith*0.5*(1+tanh((v(vdd,ith4000)-0.1)/0.025))}
+Cdout4000 dout4000 0 5f
 Rdout4000 dout4000 0 1G
 
 .control

@@ -18,7 +18,8 @@ Iq1 0 in PULSE(0 {1000*charge/1n} 0.2u 0.1n 0.1n 0.9n 1)
 Iq4 0 in PULSE(0 {4000*charge/1n} 10.2u 0.1n 0.1n 0.9n 1)
 Iqth 0 in PULSE(0 {threshold*charge/1n} 15.2u 0.1n 0.1n 0.9n 1)
 Bib vdd ibias I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias)-0.1)/0.025))}
-Rith ith 0 1G
+Bith vdd ith I={ith*0.5*(1+tanh((v(vdd,ith)-0.1)/0.025))}
+Cdout dout 0 5f
 Rdout dout 0 1G
 
 .control

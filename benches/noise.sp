@@ -12,7 +12,8 @@ Cdet in 0 20f
 Ileak 0 in 100f
 Iq 0 in PULSE(0 {100*charge/1n} {t0} 0.1n 0.1n 0.9n 1) AC 1
 Bib vdd ibias I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias)-0.1)/0.025))}
-Rith ith 0 1G
+Bith vdd ith I={ith*0.5*(1+tanh((v(vdd,ith)-0.1)/0.025))}
+Cdout dout 0 5f
 Rdout dout 0 1G
 
 .control

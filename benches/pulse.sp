@@ -6,8 +6,9 @@
 .option gmin=1e-15 method=gear
 
 * BIAS
-* IBIAS follows its PTAT law. The pin source loses compliance in the last 0.2 V
-* below VDD, as the periphery's PMOS mirror does.
+* IBIAS follows its PTAT law. ITH is constant, at the value calibrated for the process
+* corner. Each pin source loses compliance in the last 0.2 V below VDD, as the
+* periphery's PMOS mirror does. DOUT drives 5 fF, the input of a counter stage.
 Vdd vdd 0 {vdd}
 Vddlow vddlow 0 {vdd}
 Ven en 0 {vdd}
@@ -19,7 +20,8 @@ Ileak_low 0 in_low 100f
 Iq1_low 0 in_low PULSE(0 {1000*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Iq4_low 0 in_low PULSE(0 {4000*charge/1n} 12u 0.1n 0.1n 0.9n 1)
 Bib_low vddlow ibias_low I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vddlow,ibias_low)-0.1)/0.025))}
-Rith_low ith_low 0 1G
+Bith_low vddlow ith_low I={ith*0.5*(1+tanh((v(vddlow,ith_low)-0.1)/0.025))}
+Cdout_low dout_low 0 5f
 Rdout_low dout_low 0 1G
 
 * CHANNEL AT 10 PA
@@ -28,11 +30,12 @@ Cdet_high in_high 0 20f
 Ileak_high 0 in_high 10p
 Iq1_high 0 in_high PULSE(0 {1000*charge/1n} 2u 0.1n 0.1n 0.9n 1)
 Bib_high vdd ibias_high I={ibias27*(temper+273.15)/300.15*0.5*(1+tanh((v(vdd,ibias_high)-0.1)/0.025))}
-Rith_high ith_high 0 1G
+Bith_high vdd ith_high I={ith*0.5*(1+tanh((v(vdd,ith_high)-0.1)/0.025))}
+Cdout_high dout_high 0 5f
 Rdout_high dout_high 0 1G
 
 .control
-save i(Vddlow) @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmclamp1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmrfs.msky130_fd_pr__pfet_g5v0d10v5[id] v(out_high) @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[id] v(in_low) v(xlow.preamp_out) v(xlow.shaper_in) v(out_low) v(xlow.out_replica) v(xlow.mrfs_gate) v(xlow.feedback_gate) v(xlow.preamp_copy) @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save i(Vddlow) @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmclamp1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmrfs.msky130_fd_pr__pfet_g5v0d10v5[id] v(out_high) @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[id] v(in_low) v(xlow.preamp_out) v(xlow.shaper_in) v(out_low) v(xlow.out_replica) v(xlow.mrfs_gate) v(xlow.feedback_gate) v(xlow.preamp_copy) @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmin.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmpreload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmpz.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xms.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmshload.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmoutfeed.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmrfssink.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtoload.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtodivider.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtosink.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtocopy.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmtofeedback.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmtoreplica.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vdsat] v(dout_low) @m.xlow.xmd1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmd1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmd2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmd2.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmc.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xlow.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlow.xmcp1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmcp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlow.xmcp2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xlow.xmcp2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 tran 1n 17u
 
 * PULSE FIGURES
@@ -51,6 +54,14 @@ let return = 100 * (over + under + abs(over - under)) / 2 / (peak4 - base4)  $ l
 echo "peaking_ns = $&peaking"
 echo "gain_uv_per_e = $&gain"
 echo "return_pct = $&return"
+
+* DOUT
+* A sign error in the threshold leaves every figure above as it is, so DOUT is printed
+* before the first pulse and during the 1000 e- pulse.
+meas tran doutzero max v(dout_low) from=0.5u to=1.99u
+meas tran doutpulse max v(dout_low) from=2u to=5u
+echo "dout_zero_v = $&doutzero"
+echo "dout_1000_v = $&doutpulse"
 
 * LEAKAGE
 meas tran leakybase find v(out_high) at=1.99u
@@ -157,5 +168,22 @@ echo "sat_toreplica_mv = $&margin"
 let sat = abs(@m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xlow.xmstand8.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin = vecmin(sat) * 1e3
 echo "sat_stand_mv = $&margin"
+* Followers and comparator pair at the operating point only, because the pair switches
+* each side off in turn and the clipping follower is cut off while it slews.
+let sat = abs(@m.xlow.xmd1.msky130_fd_pr__pfet_g5v0d10v5[vds][0]) - abs(@m.xlow.xmd1.msky130_fd_pr__pfet_g5v0d10v5[vdsat][0])
+let margin = sat * 1e3
+echo "sat_d1_mv = $&margin"
+let sat = abs(@m.xlow.xmd2.msky130_fd_pr__pfet_g5v0d10v5[vds][0]) - abs(@m.xlow.xmd2.msky130_fd_pr__pfet_g5v0d10v5[vdsat][0])
+let margin = sat * 1e3
+echo "sat_d2_mv = $&margin"
+let sat = abs(@m.xlow.xmc.msky130_fd_pr__pfet_g5v0d10v5[vds][0]) - abs(@m.xlow.xmc.msky130_fd_pr__pfet_g5v0d10v5[vdsat][0])
+let margin = sat * 1e3
+echo "sat_c_mv = $&margin"
+let sat = abs(@m.xlow.xmcp1.msky130_fd_pr__nfet_g5v0d10v5[vds][0]) - abs(@m.xlow.xmcp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat][0])
+let margin = sat * 1e3
+echo "sat_cp1_mv = $&margin"
+let sat = abs(@m.xlow.xmcp2.msky130_fd_pr__nfet_g5v0d10v5[vds][0]) - abs(@m.xlow.xmcp2.msky130_fd_pr__nfet_g5v0d10v5[vdsat][0])
+let margin = sat * 1e3
+echo "sat_cp2_mv = $&margin"
 .endc
 .end

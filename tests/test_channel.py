@@ -153,7 +153,7 @@ def test_sizes_follow_the_design():
     assert int(found["XMrfs"][2]["m"]) == design["devices"]["mrfs"]["fingers"]
     for name, key in (("XMin", "preamp_input"), ("XMf", "feedback"), ("XMs", "shaper_finger"), ("XMrfs", "mrfs")):
         assert size(name) == {"w": design["devices"][key]["w"], "l": design["devices"][key]["l"]}, name
-    for name, key in (("XCf", "cf"), ("XCpz", "cpz"), ("XCfs", "cfs"), ("XCout", "cout")):
+    for name, key in (("XCf", "cf"), ("XCpz", "cpz"), ("XCfs", "cfs")):
         plate = design["capacitors"][key]
         assert (float(found[name][2]["w"]), float(found[name][2]["l"])) == (plate["w"], plate["l"]), name
     for deck in ("pulse", "noise", "charge"):

@@ -12,11 +12,14 @@ BOLTZMANN = 1.380649e-23
 
 
 def standin_project(tmp_path, bench, standin, deck_text):
-    """A project with the channel's limits, one bench and a stand-in for rin_channel."""
-    (tmp_path / "signoff").mkdir()
+    """A project with the channel's limits, one bench run through benches/ith.sh and a stand-in for rin_channel."""
+    for folder in ("signoff", "benches", "channel"):
+        (tmp_path / folder).mkdir()
     shutil.copy(ROOT / "signoff/channel.limits.toml", tmp_path / "signoff")
+    shutil.copy(ROOT / "benches/ith.sh", tmp_path / "benches")
+    shutil.copy(ROOT / "channel/ith.txt", tmp_path / "channel")
     shutil.copy(ROOT / "tests/cases" / standin, tmp_path / "standin.spice")
-    (tmp_path / f"{bench}.sp").write_text(deck_text)
+    (tmp_path / f"benches/{bench}.sp").write_text(deck_text)
     (tmp_path / "signoff/standin.toml").write_text(f'''include = ["signoff/channel.limits.toml"]
 
 [[cell]]
@@ -27,7 +30,8 @@ ports = "IN OUT DOUT EN IBIAS ITH VDD VSS"
 
 [[bench]]
 name = "{bench}"
-deck = "{bench}.sp"
+command = "sh benches/ith.sh benches/{bench}.sp"
+cell = "rin_channel"
 ''')
     return tmp_path
 

@@ -11,7 +11,7 @@ from .characterise import CharacteriseError, read_limits
 # more puts the drain some four thermal voltages above the source.
 LIMIT_MV = 50.0
 DEVICES = ("in", "preload", "f", "pz", "shaper", "shload", "outfeed", "rfssink",
-           "toload", "todivider", "tosink", "tocopy", "tofeedback", "toreplica", "stand")
+           "toload", "todivider", "tosink", "tocopy", "tofeedback", "toreplica", "stand", "d1", "d2", "c", "cp1", "cp2")
 LINE = re.compile(r"^sat_(\w+)_mv = (\S+)\s*$")
 
 

@@ -22,15 +22,18 @@ ports = "IN OUT DOUT EN IBIAS ITH VDD VSS"
 
 [[bench]]
 name = "pulse"
-deck = "benches/pulse.sp"
+command = "sh benches/ith.sh benches/pulse.sp"
+cell = "rin_channel"
 
 [[bench]]
 name = "match"
-deck = "benches/match.sp"
+command = "sh benches/ith.sh benches/match.sp"
+cell = "rin_channel"
 
 [[bench]]
 name = "noise"
-deck = "benches/noise.sp"
+command = "sh benches/ith.sh benches/noise.sp"
+cell = "rin_channel"
 '''
 
 

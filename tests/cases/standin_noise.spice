@@ -6,6 +6,7 @@
 Rin IN VSS 1G
 Cin IN VSS 100p
 Rbias IBIAS VSS 10Meg
+Rith ITH VSS 10Meg
 Bsig signal VSS V = 0.9 + 1m * v(IN, VSS) + 0.02 * shape(time - 2u)
 Rnoise signal OUT 1Meg
 Cnoise OUT VSS 1f

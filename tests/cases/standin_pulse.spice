@@ -6,5 +6,6 @@
 Rin IN VSS 1G
 Cin IN VSS 100p
 Rbias IBIAS VSS 10Meg
+Rith ITH VSS 10Meg
 Bout OUT VSS V = 0.9 + v(IN, VSS) + (1 + 10 * v(IN, VSS)) * (0.15 * shape(time - 2u) + 0.6 * shape(time - 12u)) + 0.003 * 0.5 * (1 + tanh((time - 13u) / 10n))
 .ends rin_channel

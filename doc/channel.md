@@ -1,17 +1,19 @@
-# Preamplifier and shaper schematic
+# Channel schematic
 
-The channel's schematic is the subcircuit rin_channel in channel/channel.spice, written in SPICE with the channel's final port list. At this step it holds the preamplifier, the pole-zero network, the shaper and every bias of those branches, mirrored from IBIAS. DOUT, EN and ITH join in the discriminator step. Until then the channel is always on, and the testbenches give those three pins a DC path. Every element is a kit transistor or a sky130_fd_pr__cap_mim_m3_1 plate, and a multi-finger device is written as single fingers with m and mult equal.
+The channel's schematic is the subcircuit rin_channel in channel/channel.spice, written in SPICE with the channel's final port list. It holds the preamplifier, the pole-zero network, the shaper, the discriminator and every bias of those branches, mirrored from IBIAS. EN joins in the bias, enable and precharge step. Until then the channel is always on, and the testbenches tie EN to VDD. Every element is a kit transistor or a sky130_fd_pr__cap_mim_m3_1 plate, and a multi-finger device is written as single fingers with m and mult equal.
 
-The schematic was resized so that every pixel of a matrix, not only the nominal circuit, meets the gain and peaking rows (section "Matching"). Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C, and the gain and peaking time are met in every one of 40 mismatch samples at tt, 27 C. The 4000 e- return is not met over mismatch. The figures in this note come from `signoff run signoff/channel.toml` at commit 9ba0248 (spec/table.md and the run logs under build/signoff/channel/spec) unless they name another run.
+The preamplifier and shaper were resized so that every pixel of a matrix, not only the nominal circuit, meets the gain and peaking rows (section "Matching"). Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C, and the gain and peaking time are met in every one of 40 mismatch samples at tt, 27 C. The 4000 e- return is not met over mismatch. The discriminator (section "Discriminator") counts a 1000 e- pulse and stays low without charge at the nine points. Its threshold dispersion over mismatch is 284 e-, far over the 90 e- of its stretch row.
+
+The figures of "Results" and "Discriminator" come from `signoff run signoff/channel.toml` on the schematic with the discriminator (spec/table.md and the run logs under build/signoff/channel/spec), at the commit that added it. The sections on matching, the pole-zero setting and the faults give the figures of the preamplifier and shaper alone at commit 9ba0248, with Cout in place of the discriminator's load, unless they name another run.
 
 | Port | Direction | At this step |
 | --- | --- | --- |
 | IN | input | Preamplifier input, detector node |
 | OUT | output | Shaper output |
-| DOUT | output | Not connected inside |
+| DOUT | output | Discriminator output, high while OUT is over the threshold |
 | EN | input | Not connected inside, the channel is always on |
 | IBIAS | input | Reference current, 17.5 nA at 27 C times the PTAT law, into a diode-connected nfet |
-| ITH | input | Not connected inside |
+| ITH | input | Threshold current, constant over temperature, into a diode-connected nfet stack |
 | VDD | supply | 3.3 V |
 | VSS | supply | 0 V and substrate |
 
@@ -21,7 +23,7 @@ The schematic was resized so that every pixel of a matrix, not only the nominal 
 - **Clamp.** Two diode-connected nfets in series from IN to the preamplifier output limit the output swing on very large charges. They carry at most a few percent of the Mf current.
 - **Pole-zero network.** Cpz (4.7 um square) and Mpz, eleven copies of Mf that share its gate and source, drive the shaper input. Mf and Mpz are saturated at the same gate-source voltage, so Mpz carries eleven times the Mf current at every instant and the cancellation follows the leakage.
 - **Mf gate.** A diode-connected copy of Mf carries about 45 pA from the feedback divider and stands on a diode-connected copy of the input device at 2.5 nA. The copy sits about 0.2 V below IN, so the Mf gate puts the preamplifier output 0.16 to 0.23 V under IN and Mf and Mpz stay saturated. A 5 um square MIM plate holds the gate.
-- **Shaper.** Eight nfet fingers (0.42 x 6 um, about 40 nA each) with a load of sixteen pfet units integrate on Cfs with MRfs. Cfs is the smallest MIM plate the rules allow (1.0 um square), because the MRfs drain junctions and the fingers' gate-drain capacitance now make up more than half of the capacitance across the shaper. MRfs is eight pfet units (0.42 x 2 um) in one row, source and n-well on OUT, with each drain shared by two fingers and written as half a drain on each. Cout, a 1.0 um square plate from OUT to VSS, trims the shaper's output pole.
+- **Shaper.** Eight nfet fingers (0.42 x 6 um, about 40 nA each) with a load of sixteen pfet units integrate on Cfs with MRfs. Cfs is the smallest MIM plate the rules allow (1.0 um square), because the MRfs drain junctions and the fingers' gate-drain capacitance now make up more than half of the capacitance across the shaper. MRfs is eight pfet units (0.42 x 2 um) in one row, source and n-well on OUT, with each drain shared by two fingers and written as half a drain on each. Cout, a 1.0 um square plate from OUT to VSS, stood in for the discriminator's load until the discriminator step and is gone.
 - **MRfs gate.** Two shaper fingers, diode-connected and fed by four load units, make a copy of the OUT baseline at the shaper's finger current. The MRfs replica is 28 units of the MRfs geometry, diode-connected, hanging from that copy at IBIAS / 8 (2.19 nA at 27 C). The eight MRfs units at the replica's gate-source voltage therefore carry 8/28 of the replica current as their channel current, and the CR constant follows from it. A 5 um square MIM plate and the replica's own resistance form the gate filter.
 - **Bias tree.** IBIAS enters a sixteen-finger nfet diode (1 x 4 um). Fifteen fingers give the load bias branch, whose pfet diode is three series stacks of three load units, so that it carries the current of one load unit with nine units of area. Four fingers give the divider unit (4.6 nA) into an eight-unit pfet diode, which feeds the copy of the input device four times over and, through one unit, the replica sink of the Mf gate chain. The replica sink mirrors 0.63 nA into a sixteen-unit pfet diode, the feedback divider. One feedback divider unit feeds the Mf replica, and eight in series give the standing current into IN. The MRfs replica's sink is four stacks of two reference fingers, mirrored straight from the IBIAS diode.
 
@@ -84,30 +86,32 @@ The MRfs gate sits 31 to 41 mV higher than before the resize (0.117 V at tt, -20
 
 | Point | Peaking | Gain 1000 e- | Return 4000 e- | ENC | Leakage shift | Leakage gain |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 135.1 ns | 133.5 uV/e- | 1.43 % | 26.6 e- | 4.38 mV | -2.68 % |
-| tt, 27 C | 139.1 ns | 136.0 uV/e- | 0.65 % | 30.3 e- | 3.98 mV | -2.28 % |
-| tt, 85 C | 146.1 ns | 137.5 uV/e- | 0.47 % | 34.7 e- | 3.66 mV | -1.93 % |
-| ss, -20 C | 155.1 ns | 123.9 uV/e- | 0.28 % | 27.5 e- | 4.38 mV | -2.33 % |
-| ss, 27 C | 156.1 ns | 122.8 uV/e- | 0.33 % | 31.2 e- | 3.97 mV | -2.00 % |
-| ss, 85 C | 161.1 ns | 121.7 uV/e- | 0.75 % | 35.6 e- | 3.67 mV | -1.65 % |
-| ff, -20 C | 120.1 ns | 139.2 uV/e- | 0.70 % | 26.1 e- | 4.39 mV | -2.81 % |
-| ff, 27 C | 125.1 ns | 142.6 uV/e- | 0.32 % | 29.9 e- | 3.98 mV | -2.41 % |
-| ff, 85 C | 132.1 ns | 142.5 uV/e- | 1.72 % | 34.7 e- | 3.58 mV | -2.16 % |
+| tt, -20 C | 137.1 ns | 135.7 uV/e- | 1.32 % | 25.9 e- | 4.38 mV | -2.56 % |
+| tt, 27 C | 143.1 ns | 138.0 uV/e- | 0.57 % | 29.4 e- | 3.98 mV | -2.22 % |
+| tt, 85 C | 152.1 ns | 139.7 uV/e- | 0.51 % | 33.7 e- | 3.66 mV | -1.93 % |
+| ss, -20 C | 158.1 ns | 124.6 uV/e- | 0.28 % | 27.1 e- | 4.38 mV | -2.34 % |
+| ss, 27 C | 162.1 ns | 124.0 uV/e- | 0.39 % | 30.7 e- | 3.97 mV | -2.07 % |
+| ss, 85 C | 168.1 ns | 123.6 uV/e- | 0.80 % | 34.9 e- | 3.67 mV | -1.72 % |
+| ff, -20 C | 125.1 ns | 142.8 uV/e- | 0.67 % | 25.1 e- | 4.39 mV | -2.70 % |
+| ff, 27 C | 131.1 ns | 145.6 uV/e- | 0.31 % | 28.7 e- | 3.98 mV | -2.32 % |
+| ff, 85 C | 140.1 ns | 145.2 uV/e- | 1.68 % | 33.2 e- | 3.58 mV | -2.13 % |
 
 | Row | Limit | Worst on the schematic | Where |
 | --- | --- | --- | --- |
-| peaking_time | 100 to 200 ns | 120.1 ns | ff, -20 C |
-| gain | at least 100 uV/e- | 121.7 uV/e- | ss, 85 C |
-| baseline_return | at most 2 % | 1.72 % | ff, 85 C |
-| enc | at most 120 e- | 35.6 e- | ss, 85 C |
-| peaking_time_mismatch | 100 to 200 ns in 40 samples | 129.1 ns (range 129.1 to 153.1) | tt, 27 C, sample 34 |
-| gain_mismatch | at least 100 uV/e- in 40 samples | 120.6 uV/e- | tt, 27 C, sample 25 |
-| baseline_return_mismatch | at most 2 % in 40 samples | 7.19 %, 27 of 40 over | tt, 27 C, sample 10 |
-| threshold_peak_spread (stretch) | at most 0.06 | 0.068 | tt, 27 C |
+| peaking_time | 100 to 200 ns | 125.1 ns | ff, -20 C |
+| gain | at least 100 uV/e- | 123.6 uV/e- | ss, 85 C |
+| baseline_return | at most 2 % | 1.68 % | ff, 85 C |
+| enc | at most 120 e- | 34.9 e- | ss, 85 C |
+| peaking_time_mismatch | 100 to 200 ns in 40 samples | 131.1 ns (range 131.1 to 158.1) | tt, 27 C |
+| gain_mismatch | at least 100 uV/e- in 40 samples | 125.0 uV/e- | tt, 27 C |
+| baseline_return_mismatch | at most 2 % in 40 samples | 6.87 %, 27 of 40 over | tt, 27 C, sample 39 |
+| threshold_peak_spread (stretch) | at most 0.06 | 0.050 | tt, 27 C |
 
-- The peaking time sits 20 ns inside the short end and 39 ns inside the long end. Its spread over the nine points is 1.34 times, against 1.58 before the resize, because more of the shaping now comes from MRfs and the capacitance across it.
-- The ss, 85 C gain of 121.7 uV/e- keeps three sigma of the 5.5 % gain spread (101.8 uV/e-) over the limit.
-- The return has 14 % margin at ff, 85 C. Its sign changes with temperature (an undershoot at -20 C, a slow positive tail at 85 C), so the pole-zero setting can only centre it (see "Pole-zero setting" below).
+The discriminator adds its followers' gates to OUT and Cout is gone. Against the preamplifier and shaper alone (commit 9ba0248) the peaking time is 2 to 8 ns longer at the nine points and the gain 1 to 2 % higher. The spread of the 570 e- peak fell from 0.068 to 0.050 over the 40 samples, which we did not trace to one device.
+
+- The peaking time sits 25 ns inside the short end and 32 ns inside the long end.
+- The ss, 85 C gain of 123.6 uV/e- keeps three sigma of the 4.0 % gain spread over the 40 samples (108.7 uV/e-) over the limit.
+- The return has 16 % margin at ff, 85 C. Its sign changes with temperature (an undershoot at -20 C, a slow positive tail at 85 C), so the pole-zero setting can only centre it (see "Pole-zero setting" below).
 - The rows stand in signoff/pending until the layout exists, because signoff judges them after extraction.
 
 ### Saturation

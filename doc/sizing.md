@@ -23,7 +23,7 @@ Every binding row that the script can estimate is met at its worst point, but tw
 | Followers Md1, Md2 | pfet | 2 x 4 | 20 nA, Md1 also ITH (60 to 90 nA) |
 | Comparator pair | nfet | 4 x 2 | for its mismatch only |
 
-Each load is characterised as one 6.72 x 8 device. The loads are mirrored from the load bias diode, whose three stacks of three units carry the current of one unit. Cf is a 1.07 um square MIM plate (2.98 fF at tt), Cfs and Cout are 1.0 um square plates (2.65 fF) and Cpz is 4.7 um square (47.0 fF). Besides Cout, OUT carries 3 fF of wiring and the MRfs n-well. The OUT replica is two shaper fingers at the shaper's finger current.
+Each load is characterised as one 6.72 x 8 device. The loads are mirrored from the load bias diode, whose three stacks of three units carry the current of one unit. Cf is a 1.07 um square MIM plate (2.98 fF at tt), Cfs is a 1.0 um square plate (2.65 fF) and Cpz is 4.7 um square (47.0 fF). OUT carries 5.6 fF of wiring, the MRfs n-well and the discriminator's gates. The OUT replica is two shaper fingers at the shaper's finger current.
 
 MRfs has its source and n-well on OUT. Its eight units are drawn in one row, so two units share each drain, and the device table's unit carries half a drain (ad 0.0755 um2, pd 0.78 um). The replica that sets its gate is 28 units of the same size with whole drains. Its sink is mirrored from the IBIAS reference with the W/L of two reference fingers against sixteen, so the replica carries IBIAS/8, 2.19 nA at 27 C. Each MRfs unit therefore stands at the gate-source voltage of a replica unit at 78 pA, and the channel of MRfs as a whole scales with 8/28 of the replica current. Because the mirror fixes the replica current, the CR constant (MRfs resistance times the effective Cfs) is not chosen. It comes out at 323 ns at tt, 27 C, and design.yaml states that value for the unit tests to hold.
 
@@ -131,7 +131,7 @@ The first transistor-level schematic of the preamplifier and shaper changed the 
 - **IBIAS.** IBIAS at 27 C became 17.5 nA instead of 20 nA. In the schematic step the bias tree from IBIAS to the loads (a four-finger NMOS output, then sixteen PMOS load units on one diode unit) came out about 13 % above its ratio at 20 nA, and 17.5 nA puts the preamplifier and the shaper at their 320 nA.
 - **Loads.** The preamplifier and shaper loads became sixteen pfet units of 0.42 x 8 um each, mirrored from the load bias, instead of one 2 x 4 device. The sizing characterises them as one 6.72 x 8 device.
 - **Pole-zero network.** Mpz got 10 copies of Mf instead of 12, and Cpz a 4.5 um square plate instead of 4.6 um. In the transistor-level scan of the schematic step, N from 8 to 12, N = 10 with this Cpz gave the smallest worst-case 4000 e- return over the nine points. The linear estimate put Cpz at 11.98 times the effective Cf at tt, 27 C, and the cause of the difference was not isolated.
-- **Output pole.** Cout, a MIM plate on OUT, sets the shaper's output pole. It replaced the 20 fF that the sizing step assumed for the discriminator's load, and the rest of OUT is 3 fF of wiring and the MRfs n-well.
+- **Output pole.** Cout, a 1.0 um MIM plate on OUT, set the shaper's output pole until the discriminator joined the schematic, whose follower gates on OUT took its place. The estimate counts them with the wiring and the MRfs n-well as 5.6 fF on OUT, the 3 fF of before plus Cout's plate at tt.
 - **Standing current.** A stack of eight PMOS units in series sources about 6 pA into IN, and Mf carries it with the leakage. Without it the kit's junction leakage of Mf's drain on IN takes about 98 fA of the detector's 100 fA at 85 C, the channel of Mf is left with almost nothing, and a second DC state appears with the preamplifier output at VDD. The sizing takes the Mf resistance, its shot noise, the Mpz current and the shift at the 1 MHz train from the leakage plus this current.
 - **CR constant and branches.** The CR constant became 180 ns, from the replica current of the drawn divider (0.611 nA at 27 C), and the branch table took the drawn divider and replica branches.
 
@@ -189,7 +189,7 @@ The device table (channel/device_data) holds every transistor of the design at i
 
 The kit's charge model swaps drain and source at exactly zero volts, so the capacitances are read 3 mV away, where MRfs sits at rest. For MRfs the table also holds the drain-to-source-and-bulk capacitance with the source and bulk raised 0 to 0.4 V above the drain. The table also holds the junction capacitance per area and perimeter, the MIM values at the kit's capacitor corners, and the kit's threshold mismatch coefficients. Three ngspice decks, one per process corner, make it in about 5 s. The sizing script looks each device up at its 27 C current times the law at that point's temperature, interpolating in log current between the steps.
 
-The script builds a small-signal network of four nodes: IN, the preamplifier output, the shaper input and OUT. Each amplifier is its transconductance, output conductance and node capacitances. Cf includes the input device's gate-drain capacitance. Mf is a resistance of Ut over the current it carries, the detector leakage plus the standing current, and each copy in Mpz carries the same current. Both currents are taken as constant over temperature. MRfs is its eight units, each at the gate-source voltage of one replica unit. Cfs includes the shaper's gate-drain capacitance and the capacitance that MRfs puts across it at rest, and the MRfs gate capacitance loads the shaper input and OUT. OUT also carries Cout. The MRfs gate is taken as held by its filter. The MRfs resistance is its measured zero-bias channel conductance. Its large-signal current is the saturated diode curve at the raised gate-source voltage, less the same curve shifted by its slope factor times the drain-source voltage. From the network the script takes:
+The script builds a small-signal network of four nodes: IN, the preamplifier output, the shaper input and OUT. Each amplifier is its transconductance, output conductance and node capacitances. Cf includes the input device's gate-drain capacitance. Mf is a resistance of Ut over the current it carries, the detector leakage plus the standing current, and each copy in Mpz carries the same current. Both currents are taken as constant over temperature. MRfs is its eight units, each at the gate-source voltage of one replica unit. Cfs includes the shaper's gate-drain capacitance and the capacitance that MRfs puts across it at rest, and the MRfs gate capacitance loads the shaper input and OUT. OUT also carries the fixed capacitance of design.yaml. The MRfs gate is taken as held by its filter. The MRfs resistance is its measured zero-bias channel conductance. Its large-signal current is the saturated diode curve at the raised gate-source voltage, less the same curve shifted by its slope factor times the drain-source voltage. From the network the script takes:
 
 - **Gain and peaking.** The exact linear response gives the small-pulse gain. A fixed-step RK4 integration of the same four nodes, with MRfs as its large-signal current and its capacitance across Cfs at each step's excursion, gives the 1000 e- figures that the gain and peaking rows judge, and the 4000 e- return.
 - **ENC.** Each noise current is taken through its own transimpedance to OUT, integrated from 1 Hz to 1 GHz, and divided by the linear peak per electron. The sources are the input device and its load, the shaper fingers and load, the shot noise of the detector leakage and the standing current, the shot noise of Mf and Mpz at the current they carry, and MRfs. The bias networks are left out, so their gates must be filtered in the schematic.
@@ -219,23 +219,23 @@ The plan's CR-RC2 estimate, the charge gain times the peak factor of tau1, tau2 
 | --- | --- | --- | --- | --- | --- | --- |
 | mrfs_gate_headroom (design) | MRfs gate above VSS | 0.1523 V | tt, -20 C | at least 0.1 V | 52 mV | met |
 | train_headroom (design) | preamplifier input headroom at the 1 MHz train | 0.4729 V | ff, 85 C | at least 0.1 V | 373 mV | met |
-| threshold_floor (design) | threshold less five ENC and three threshold sigma | 197.1 e- | ss, -20 C | at least 0 e- | 197 e- | met |
-| peaking_time | pulse.peaking_ns | 102.9 ns | ff, -20 C | 100 to 200 ns | 2.9 ns | met, short of the margin goal |
-| gain | pulse.gain_uv_per_e | 122 uV/e- | ss, -20 C | at least 100 uV/e- | 22 % | met |
-| enc | noise.enc_e | 34.55 e- rms | ss, 85 C | at most 120 e- rms | 71 % | met |
-| baseline_return | pulse.return_pct | 1.754 % | ff, -20 C | at most 2 % | 12 % | met, short of the margin goal |
-| active_current | power.active_ua | 1.207 uA | ff, 85 C | at most 1.5 uA | 20 % | met |
+| threshold_floor (design) | threshold less five ENC and three threshold sigma | 196.2 e- | ss, -20 C | at least 0 e- | 196 e- | met |
+| peaking_time | pulse.peaking_ns | 104.9 ns | ff, -20 C | 100 to 200 ns | 4.9 ns | met, short of the margin goal |
+| gain | pulse.gain_uv_per_e | 122.2 uV/e- | ss, -20 C | at least 100 uV/e- | 22 % | met |
+| enc | noise.enc_e | 34.82 e- rms | ss, 85 C | at most 120 e- rms | 71 % | met |
+| baseline_return | pulse.return_pct | 1.755 % | ff, -20 C | at most 2 % | 12 % | met, short of the margin goal |
+| active_current | power.active_ua | 1.206 uA | ff, 85 C | at most 1.5 uA | 20 % | met |
 | startup | power.settle_us | not estimated | | at most 10 us | | set by the precharge one-shot of the discriminator step |
 | peaking_time_mismatch | match.peaking_ns | not estimated | | 100 to 200 ns | | judged only over the match deck's 40 mismatch samples |
 | gain_mismatch | match.gain_uv_per_e | not estimated | | at least 100 uV/e- | | judged only over the match deck's 40 mismatch samples |
 | baseline_return_mismatch | match.return_pct | not estimated | | at most 2 % | | judged only over the match deck's 40 mismatch samples |
-| threshold_sigma (stretch) | offset.threshold_e | 64.6 e- | ss, 27 C | at most 90 e- | 28 % | met |
+| threshold_sigma (stretch) | offset.threshold_e | 64.5 e- | ss, 27 C | at most 90 e- | 28 % | met |
 | powerdown_current (stretch) | power.off_na | not estimated | | at most 5 nA | | set by the power-down switches of the discriminator step |
 | area (stretch) | channel.area_um2 | not estimated | | at most 2500 um2 | | set by the layout steps |
 | count_rate (stretch) | train.missed | not estimated | | at most 0 pulses | | needs the clipping follower and baseline filter of the discriminator step |
 | train_current (stretch) | train.supply_ua | 1.266 uA | ff, 85 C | at most 1.5 uA | 16 % | met |
 | leakage_shift (stretch) | pulse.leak_shift_mv | 4.762 mV | ss, -20 C | none mV |  | no limit |
-| leakage_gain (stretch) | pulse.leak_gain_pct | -3.044 % | ff, -20 C | none % |  | no limit |
+| leakage_gain (stretch) | pulse.leak_gain_pct | -3.046 % | ff, -20 C | none % |  | no limit |
 | threshold_peak_spread (stretch) | match.threshold_peak_mv | not estimated | | at most 0.06 sigma/mean | | judged only over the match deck's 40 mismatch samples |
 
 | IBIAS law, PTAT share 1 | -20 C | 27 C | 85 C |
@@ -245,43 +245,43 @@ The plan's CR-RC2 estimate, the charge gain times the peak factor of tau1, tau2 
 
 | Point | Peaking | Gain 1000 e- | Doubled Cf | ENC | Return 4000 e- | Within 2 % | Supply | Supply row | ITH | Threshold | At OUT | Threshold sigma |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 117 ns | 130.3 uV/e- | 97.1 uV/e- | 27.3 e- | 1.03 % | 0.88 us | 0.874 uA | met | 74.5 nA | 540 e- | 85.5 mV | 61.3 e- |
-| tt, 27 C | 128 ns | 134.7 uV/e- | 97.5 uV/e- | 30.2 e- | 0.84 % | 0.88 us | 1.009 uA | met | 74.5 nA | 570 e- | 88.7 mV | 59.1 e- |
+| tt, -20 C | 116 ns | 130.3 uV/e- | 97.2 uV/e- | 27.3 e- | 1.03 % | 0.88 us | 0.874 uA | met | 74.5 nA | 540 e- | 85.5 mV | 61.3 e- |
+| tt, 27 C | 127 ns | 134.7 uV/e- | 97.5 uV/e- | 30.2 e- | 0.84 % | 0.89 us | 1.009 uA | met | 74.5 nA | 570 e- | 88.7 mV | 59.1 e- |
 | tt, 85 C | 141 ns | 139.2 uV/e- | 96.8 uV/e- | 33.5 e- | 0.65 % | 0.89 us | 1.175 uA | met | 74.5 nA | 601 e- | 91.7 mV | 57.0 e- |
-| ss, -20 C | 136 ns | 122.0 uV/e- | 85.0 uV/e- | 28.2 e- | 0.45 % | 0.97 us | 0.845 uA | met | 59.6 nA | 531 e- | 76.1 mV | 64.4 e- |
-| ss, 27 C | 145 ns | 122.9 uV/e- | 83.5 uV/e- | 31.2 e- | 0.37 % | 0.96 us | 0.979 uA | met | 59.6 nA | 570 e- | 78.6 mV | 64.6 e- |
-| ss, 85 C | 157 ns | 124.5 uV/e- | 81.8 uV/e- | 34.5 e- | 0.29 % | 0.97 us | 1.146 uA | met | 59.6 nA | 604 e- | 80.8 mV | 64.0 e- |
-| ff, -20 C | 103 ns | 138.4 uV/e- | 109.6 uV/e- | 26.6 e- | 1.75 % | 0.82 us | 0.906 uA | met | 90.2 nA | 543 e- | 94.6 mV | 58.5 e- |
-| ff, 27 C | 114 ns | 146.0 uV/e- | 112.1 uV/e- | 29.4 e- | 1.39 % | 0.82 us | 1.041 uA | met | 90.2 nA | 570 e- | 98.8 mV | 54.8 e- |
-| ff, 85 C | 128 ns | 153.3 uV/e- | 112.9 uV/e- | 32.7 e- | 1.06 % | 0.83 us | 1.207 uA | met | 90.2 nA | 603 e- | 103.0 mV | 51.8 e- |
+| ss, -20 C | 133 ns | 122.2 uV/e- | 85.3 uV/e- | 28.4 e- | 0.45 % | 0.98 us | 0.845 uA | met | 59.9 nA | 531 e- | 76.3 mV | 64.3 e- |
+| ss, 27 C | 142 ns | 123.1 uV/e- | 83.9 uV/e- | 31.4 e- | 0.37 % | 0.98 us | 0.980 uA | met | 59.9 nA | 570 e- | 78.8 mV | 64.5 e- |
+| ss, 85 C | 154 ns | 124.7 uV/e- | 82.2 uV/e- | 34.8 e- | 0.29 % | 0.99 us | 1.146 uA | met | 59.9 nA | 604 e- | 81.1 mV | 63.8 e- |
+| ff, -20 C | 105 ns | 138.4 uV/e- | 109.4 uV/e- | 26.5 e- | 1.76 % | 0.81 us | 0.905 uA | met | 89.9 nA | 543 e- | 94.4 mV | 58.5 e- |
+| ff, 27 C | 116 ns | 145.9 uV/e- | 111.8 uV/e- | 29.3 e- | 1.39 % | 0.82 us | 1.040 uA | met | 89.9 nA | 570 e- | 98.6 mV | 54.8 e- |
+| ff, 85 C | 130 ns | 153.1 uV/e- | 112.5 uV/e- | 32.5 e- | 1.06 % | 0.82 us | 1.206 uA | met | 89.9 nA | 603 e- | 102.8 mV | 51.9 e- |
 
 | Point | Cf | Cfs | tau1 | tau2 | CR | CR-RC2 peak factor | Network poles | Linear gain | Peak 4000 e- | Linear return | Linear within 2 % |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, -20 C | 3.61 fF | 6.76 fF | 84 ns | 65 ns | 315 ns | 0.5630 | 277 ns, 130 ns, 28 ns | 166.3 uV/e- | 226 mV | 1.49 % | 1.43 us |
-| tt, 27 C | 3.61 fF | 7.33 fF | 85 ns | 65 ns | 323 ns | 0.5666 | 286 ns, 129 ns, 29 ns | 153.3 uV/e- | 243 mV | 1.76 % | 1.46 us |
-| tt, 85 C | 3.61 fF | 7.94 fF | 85 ns | 66 ns | 333 ns | 0.5718 | 298 ns, 128 ns, 29 ns | 141.1 uV/e- | 265 mV | 2.12 % | 1.52 us |
-| ss, -20 C | 4.46 fF | 7.37 fF | 81 ns | 71 ns | 343 ns | 0.5776 | 304 ns, 134 ns, 27 ns | 147.1 uV/e- | 228 mV | 2.58 % | 1.57 us |
-| ss, 27 C | 4.46 fF | 7.92 fF | 81 ns | 72 ns | 350 ns | 0.5796 | 312 ns, 135 ns, 28 ns | 136.5 uV/e- | 239 mV | 2.86 % | 1.60 us |
-| ss, 85 C | 4.46 fF | 8.55 fF | 82 ns | 73 ns | 360 ns | 0.5837 | 324 ns, 134 ns, 28 ns | 126.2 uV/e- | 255 mV | 3.29 % | 1.65 us |
-| ff, -20 C | 2.91 fF | 6.25 fF | 88 ns | 60 ns | 291 ns | 0.5483 | 254 ns, 126 ns, 29 ns | 185.1 uV/e- | 227 mV | 0.70 % | 1.32 us |
-| ff, 27 C | 2.91 fF | 6.81 fF | 88 ns | 60 ns | 300 ns | 0.5533 | 265 ns, 125 ns, 29 ns | 169.5 uV/e- | 248 mV | 0.94 % | 1.35 us |
-| ff, 85 C | 2.91 fF | 7.42 fF | 89 ns | 60 ns | 310 ns | 0.5593 | 277 ns, 123 ns, 29 ns | 155.2 uV/e- | 275 mV | 1.26 % | 1.40 us |
+| tt, -20 C | 3.61 fF | 6.76 fF | 84 ns | 65 ns | 315 ns | 0.5632 | 277 ns, 130 ns, 28 ns | 166.4 uV/e- | 226 mV | 1.49 % | 1.43 us |
+| tt, 27 C | 3.61 fF | 7.33 fF | 85 ns | 65 ns | 323 ns | 0.5668 | 286 ns, 129 ns, 29 ns | 153.3 uV/e- | 243 mV | 1.76 % | 1.46 us |
+| tt, 85 C | 3.61 fF | 7.94 fF | 85 ns | 66 ns | 333 ns | 0.5719 | 299 ns, 128 ns, 29 ns | 141.1 uV/e- | 265 mV | 2.12 % | 1.52 us |
+| ss, -20 C | 4.46 fF | 7.37 fF | 81 ns | 68 ns | 343 ns | 0.5817 | 310 ns, 129 ns, 27 ns | 147.5 uV/e- | 228 mV | 2.64 % | 1.58 us |
+| ss, 27 C | 4.46 fF | 7.92 fF | 81 ns | 69 ns | 350 ns | 0.5836 | 317 ns, 130 ns, 27 ns | 136.8 uV/e- | 239 mV | 2.91 % | 1.61 us |
+| ss, 85 C | 4.46 fF | 8.55 fF | 82 ns | 70 ns | 360 ns | 0.5874 | 328 ns, 130 ns, 27 ns | 126.6 uV/e- | 255 mV | 3.34 % | 1.66 us |
+| ff, -20 C | 2.91 fF | 6.25 fF | 88 ns | 62 ns | 291 ns | 0.5456 | 250 ns, 130 ns, 30 ns | 184.8 uV/e- | 227 mV | 0.66 % | 1.31 us |
+| ff, 27 C | 2.91 fF | 6.81 fF | 88 ns | 62 ns | 300 ns | 0.5508 | 261 ns, 128 ns, 30 ns | 169.3 uV/e- | 248 mV | 0.90 % | 1.35 us |
+| ff, 85 C | 2.91 fF | 7.42 fF | 89 ns | 62 ns | 310 ns | 0.5569 | 274 ns, 126 ns, 30 ns | 155.0 uV/e- | 275 mV | 1.22 % | 1.40 us |
 
 | At tt, 27 C, 100 e- | Gain | Peaking |
 | --- | --- | --- |
-| lcapy model of the linear chain | 153.3 uV/e- | 223.3 ns |
-| Network of the sizing script | 153.3 uV/e- | 223.3 ns |
-| CR-RC2 peak factor of tau1, tau2 and CR | 144.6 uV/e- | 238.4 ns |
-| Pulse integration with MRfs | 162.7 uV/e- | 213.9 ns |
+| lcapy model of the linear chain | 153.3 uV/e- | 223.1 ns |
+| Network of the sizing script | 153.3 uV/e- | 223.1 ns |
+| CR-RC2 peak factor of tau1, tau2 and CR | 144.7 uV/e- | 238.2 ns |
+| Pulse integration with MRfs | 162.8 uV/e- | 213.7 ns |
 
 - Pole-zero copies: 11 drawn, Cpz over the effective Cf is 13.04 at tt, 27 C (12.22 to 13.82 over the points).
 - MRfs replica current: 2.188 nA at 27 C, 0.125 of IBIAS, following its law (1.845 to 2.610 nA). Each of the 8 MRfs units is read at the current of one of the 28 replica units, 78.1 pA at tt, 27 C.
 - MRfs adds 3.59 fF across Cfs at rest at tt, 27 C (2.87 to 4.26 fF over the points), and 0.00 fF with OUT 135 mV above the shaper input at its 1000 e- peak.
-- ITH calibrated at 27 C for 570 e- and held at every temperature: 74.5 nA at tt, 59.6 nA at ss, 90.2 nA at ff. Threshold 531 to 604 e- (76.1 to 103.0 mV at OUT).
+- ITH calibrated at 27 C for 570 e- and held at every temperature: 74.5 nA at tt, 59.9 nA at ss, 89.9 nA at ff. Threshold 531 to 604 e- (76.3 to 102.8 mV at OUT).
 - Threshold drift at tt from -20 to 85 C: +0.58 e-/K at a fixed ITH.
-- 1000 e- peak at ss, 85 C: 124.5 mV against a threshold of 80.8 mV at OUT, which leaves +10.6 mV with a 33 mV rise, -11.4 mV with a 55 mV rise of the baseline reference at 1 MHz.
-- Nominal threshold 570 e- against five times the worst ENC plus three times the worst threshold sigma: 367 e-.
+- 1000 e- peak at ss, 85 C: 124.7 mV against a threshold of 81.1 mV at OUT, which leaves +10.7 mV with a 33 mV rise, -11.3 mV with a 55 mV rise of the baseline reference at 1 MHz.
+- Nominal threshold 570 e- against five times the worst ENC plus three times the worst threshold sigma: 368 e-.
 - Mf at the 1 MHz train of 1000 e-: 160 pA, preamplifier output 76 to 97 mV lower, against 570 mV of headroom below the baseline less a 1000 e- step.
-- Supply current: 0.845 to 1.207 uA with both ITH branches counted, and at most 1.266 uA with the DOUT driver at the 1 MHz train.
+- Supply current: 0.845 to 1.206 uA with both ITH branches counted, and at most 1.266 uA with the DOUT driver at the 1 MHz train.
 
 <!-- End of the generated block. -->
