@@ -297,6 +297,84 @@ The precharge of the bias and enable step sizes its drivers from these nodes. Th
 
 The MRfs gate gained 36 fF of capacitance but runs at almost four times the current, so it moves faster than before (63 us). The replica sink no longer carries the MRfs sink's gate. The IBIAS line now holds 43 reference and mirror fingers where it held 9, which the review of the resized plan found to settle in 12.5 us from 0 V at tt, -20 C (M5).
 
+## Discriminator
+
+The discriminator compares a fast copy of OUT with a slow reference of its baseline. Both are PMOS followers, because OUT sits one NMOS gate-source voltage (0.78 to 0.96 V) above VSS and leaves no room for an NMOS follower. The reference follower Md1 carries four times the ITH pin current on top of the signal follower's current, so its source sits higher and OUT must rise by the difference before the comparator trips.
+
+- **Signal follower.** Md2 (pfet 2 x 4 um) has its gate on OUT and its n-well on its own source, which takes the body effect out of the gain and bootstraps most of its gate capacitance. It runs at 35 nA at 27 C.
+- **Clipping follower.** Mc (pfet 1 x 2 um) has its gate on OUT and runs at 4.4 nA into node clip, which holds a 5 um square plate. It follows a falling OUT and slews on a rising one, so the pulses reach the filter clipped. Its output sits one gate-source voltage above OUT, while the filter must drive Md1's gate at OUT's level, so a diode-connected copy Mc2 at the same current brings it back down (node clip_out, 5 to 7 mV under OUT). Mc is small, because it does not bootstrap its gate while it slews. A 2 x 4 um Mc added about 25 ns to the peaking time at ss, 85 C in the design runs.
+- **Baseline filter.** Two MRfs units in series with their gate on the MRfs gate, about 0.6 GOhm, charge a 5 um square plate (node baseline), which drives Md1's gate. Their n-well is on clip_out, so that the filter node leaks only across its own junction.
+- **Reference follower.** Md1 matches Md2 in size and well. It carries 35 nA plus four times ITH, from an nfet diode on the pin, a 1:1 nfet copy into a pfet diode and a four-stack pfet copy. The ITH pin current is therefore drawn six times over in all.
+- **Comparator.** An nfet pair (2 x 2 um, XMcp1 on the reference, XMcp2 on the signal) has diode loads of 0.42 x 4 um and cross-coupled loads of 0.525 x 4 um, 1.25 times the diodes, which gives about 8 mV of hysteresis at the followers. Its tail is mirrored from a short nfet diode and carries 110 to 285 nA over the nine points. The pair's inputs lie between 1.66 and 2.11 V.
+- **Output.** A half-size copy of the signal-side load diode drives an nfet diode whose 4x mirror pulls hit_b down, and a half-size copy of the reference-side diode pulls it up, so hit_b draws no current at rest and each edge is limited to the comparator's own current. DOUT is an inverter on hit_b, starved on both sides to about 70 nA by mirrors of short diodes, which carry 5 um square plates because the inverter kicks them at each count. The decks load DOUT with 5 fF.
+- **Bias.** Every branch but ITH is mirrored from the IBIAS reference through stacks of two 0.42 x 20 um units, where a threshold offset moves the current about a third as much as in weak inversion. The comparator tail and the DOUT inverter take short diodes, because a long device in triode on a switching node couples its whole channel to its gate line.
+
+Device names XMd1, XMd2, XMcp1 and XMcp2 are fixed, because the layout's centroid check names the pair with --match.
+
+### Devices and branch currents
+
+Currents at tt, 27 C with the calibrated ITH, from an operating point of the committed netlist.
+
+| Device | Type | w x l (um) | Copies | Current |
+| --- | --- | --- | --- | --- |
+| Signal follower (XMd2) | pfet, n-well on source | 2 x 4 | 1 | 36.7 nA |
+| Reference follower (XMd1) | pfet, n-well on source | 2 x 4 | 1 | 80.8 nA |
+| Clipping follower (XMc) and its copy (XMc2) | pfet | 1 x 2 | 1 each | 4.4 and 4.7 nA |
+| Comparator pair (XMcp1, XMcp2) | nfet | 2 x 2 | 1 each | tail 183 nA |
+| Comparator diodes (XMload1, XMload2) | pfet | 0.42 x 4 | 1 each | |
+| Comparator cross-coupled loads (XMcross1, XMcross2) | pfet | 0.525 x 4 | 1 each | |
+| ITH diode, copy, pfet diode, Md1 copy (XMith, XMithcopy, XMithp, XMithref) | nfet, nfet, pfet, pfet | 0.42 x 20, two in series | 4, 4, 1, 4 | 11.0, 11.0, 11.0, 44.1 nA |
+| Discriminator bias (XMtodisc, XMtodiscsink) | nfet, pfet | 1 x 4, 0.42 x 20 stack | 8, 1 | 9.1, 9.4 nA |
+| Switching bias (XMtofastn, XMtofastp) | pfet, nfet | 0.42 x 20 stack | 2, 2 | 18.9, 9.5 nA |
+
+The channel draws 1138 nA from VDD, IBIAS and ITH at tt, 27 C, and 950 to 1411 nA over the nine points (op_vdd_na of the pulse deck), at most at ss, 85 C.
+
+### Threshold calibration
+
+A counting chip sets its global threshold with test pulses, so ITH is calibrated once per process corner at 27 C on the nominal circuit and held at -20 and 85 C and over every mismatch sample. benches/calibrate.sp halves the range 0 to 40 nA twelve times for the largest ITH at which a 570 e- pulse (threshold_e of channel/design.yaml) still gives a DOUT edge, a step of 9.8 pA, and checks that 565 e- gives none at the lower end of the last step. `python3 -m rinprim.channel.calibrate --write` runs it with `signoff sim` at tt, ss and ff and writes channel/ith.txt, and `make check-ith` fails when a fresh run is more than one step off the table. Every channel deck runs through benches/ith.sh, a command bench that gives the deck `.param ith` from the table's row for SIGNOFF_PROCESS.
+
+| Process | ITH | Step |
+| --- | --- | --- |
+| tt | 10.9229 nA | 0.0098 nA |
+| ss | 10.0439 nA | 0.0098 nA |
+| ff | 10.1416 nA | 0.0098 nA |
+
+The sizing step had put ITH at 60 to 90 nA, for a threshold made of the followers' gate-source difference alone. On the schematic the comparator decides only late in the pulse at these currents, so part of the threshold is dynamic and the calibrated ITH is small (see "Threshold dispersion").
+
+### Results
+
+The threshold in electrons comes from the train deck's staircase: charges 5 e- apart from 0 to 2560 e-, searched by halving for the smallest that gives a DOUT edge, each a single pulse from the quiet operating point. The train deck then runs eight pulses of 1000 e- at 1 MHz with the filter at its quiet level and takes the mean of clip_out over the last period as the level that the filter holds under a long train. That is exact for a linear filter resistor, and the filter's input moves by less than a thermal voltage. From that level it runs 20 pulses of 1000 e- at 1 MHz and counts the periods in which DOUT stays under half the supply.
+
+| Point | Threshold | DOUT at zero charge | DOUT at 1000 e- | Reference rise at 1 MHz | Missed of 20 | Train supply | Supply at rest |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, -20 C | 565 e- | 0.0 V | 3.31 V | 16.4 mV | 0 | 1.027 uA | 0.965 uA |
+| tt, 27 C | 575 e- | 0.0 V | 3.31 V | 19.2 mV | 0 | 1.208 uA | 1.138 uA |
+| tt, 85 C | 595 e- | 0.0 V | 3.30 V | 23.1 mV | 0 | 1.430 uA | 1.355 uA |
+| ss, -20 C | 530 e- | 0.0 V | 3.31 V | 22.3 mV | 0 | 1.082 uA | 1.012 uA |
+| ss, 27 C | 570 e- | 0.0 V | 3.31 V | 23.7 mV | 0 | 1.262 uA | 1.189 uA |
+| ss, 85 C | 615 e- | 0.0 V | 3.31 V | 26.0 mV | 0 | 1.486 uA | 1.411 uA |
+| ff, -20 C | 605 e- | 0.0 V | 3.30 V | 15.5 mV | 19 | 0.996 uA | 0.950 uA |
+| ff, 27 C | 575 e- | 0.0 V | 3.30 V | 19.5 mV | 0 | 1.201 uA | 1.128 uA |
+| ff, 85 C | 590 e- | 0.0 V | 3.30 V | 25.0 mV | 0 | 1.438 uA | 1.353 uA |
+
+| Row | Limit | Worst on the schematic | Where |
+| --- | --- | --- | --- |
+| count_rate (stretch) | 0 missed | 19 of 20 | ff, -20 C |
+| train_current (stretch) | at most 1.5 uA | 1.486 uA | ss, 85 C |
+| threshold_sigma (stretch) | at most 90 e- | 284 e- over 40 samples | tt, 27 C |
+
+- DOUT is at most 58 nV at zero charge and at least 3.30 V during the 1000 e- pulse at every point, which `make check-discriminator` holds to 10 % and 90 % of the supply from the sign-off run's pulse logs.
+- The threshold spans 530 to 615 e- with ITH held from 27 C. From -20 to 85 C it moves by +0.29 e- per kelvin at tt, +0.81 at ss and -0.14 at ff.
+- The reference rises by 15.5 to 26.0 mV with the 1 MHz train, against 33 to 55 mV for a follower that tracks the pulses (review case C2), because Mc slews.
+- At ff, -20 C the train misses 19 of 20 pulses. The comparator flips at every pulse, but hit_b falls only to 0.5 to 1.9 V, so DOUT rises part way. The fastest comparator and the slowest output edge meet there, and the latch releases before the half-size pull-up lets go of hit_b. The same pulse from the quiet level counts at every point. We tried a sink on the pull-down diode with a stronger mirror, which lost the train at all three ff points, and put plates on the switching bias lines, which changed nothing. The row stays a listed miss.
+- The saturation check now also holds Md1, Md2, Mc and the comparator pair at the operating point, where the pair has at least 1026 mV over its saturation voltage (ss, -20 C) and the followers at least 1564 mV.
+
+### Threshold dispersion
+
+The offset deck runs one mismatch sample a run with the table's ITH of the typical corner, printed as ith_na in every sample, and the same staircase from the settled operating point. Over the 40 samples of the sign-off run the threshold is 648 e- on average with a sigma of 284 e-, from 240 to 1765 e-, and three samples lie over 1000 e-, so those pixels would not count the test pulse. The sizing step had estimated 64.6 e- from the follower pair and the comparator pair alone.
+
+The threshold is partly dynamic. With the calibrated ITH, Md1 sits 43 mV over Md2 at rest, against the 75 mV that a 570 e- pulse brings to the followers, and the comparator's cross-coupled nodes swing from VDD by about 1 V on 11 fF before its positive feedback starts, which takes 150 to 250 ns of overdrive at these tail currents. A sample whose static offset moves the trip point up loses overdrive and time together, so its threshold moves further than the static transfer of about 11 e- a millivolt says. In two samples of the design runs the move was about three times that. In design runs with the devices of one group at a time given mismatch (eight samples each, on an earlier size set with Mc of 2 x 4 um and an earlier output stage, in decks that are not part of the project), the clipping pair Mc and Mc2 and the follower pair each gave about 75 e-, the comparator loads 48 e-, the bias mirrors 49 e- and the comparator pair 36 e-. Larger Mc and follower devices load OUT and push the peaking time at ss, 85 C over 200 ns, and a faster comparator costs supply that the active_current row does not leave at ss and ff, 85 C. The row stays a listed miss. The levers are the per-channel threshold trim of the next release, which would need a range of about plus and minus 850 e-, a buffer of OUT that lets Mc and the followers grow, and the front end's resize on its extracted parasitics with a reserve on OUT.
+
 ## Faults
 
 Each patch was run on the schematic at the nine points with the same edit as a study set (`python3 -m study.matching.variant fault_feedback_cap_doubled fault_resistor_width_x4 --samples 0` at commit 9ba0248). The faults check of the sign-off run catches all three entries.
@@ -320,6 +398,9 @@ Each patch was run on the schematic at the nine points with the same edit as a s
 
 - **Return over mismatch.** baseline_return_mismatch is out of reach without a pole-zero trim (section "Return over mismatch"). Even with the pole-zero devices out of the mismatch, the review of the resized plan found 12 of 40 samples over 2 % at ff, 85 C from the shaper's spread and the 1.72 % nominal (M2).
 - **Gain margin after extraction.** The review added 0.3 fF across Cfs and 5 fF on OUT at ss, 85 C and got 117.6 uV/e- and 182 ns (M4). The layout step must extract MRfs and the shaper before Cpz and N are set for good.
-- **Start-up.** The slow nodes above and the larger IBIAS line go to the bias, enable and precharge step.
+- **Start-up.** The slow nodes above, the larger IBIAS line and the baseline filter go to the bias, enable and precharge step. The filter is precharged there from clip_out with its resistor bypassed (review case C1). The clipping follower, not Md1, now clips the pulses (R20).
+- **Threshold dispersion.** threshold_sigma is 284 e- on the schematic, three of 40 samples over 1000 e- (section "Threshold dispersion").
+- **Train at ff, -20 C.** count_rate misses 19 of 20 pulses there (section "Results" of the discriminator).
+- **Sizing of the discriminator.** doc/sizing.md still estimates the threshold and the supply with the discriminator of the sizing step (followers at 20 nA, ITH counted twice at 60 to 90 nA). Its OUT capacitance now counts the discriminator's gates in place of Cout.
 - **Mismatch at the extreme points.** The crossing study samples ss, 85 C, ff, -20 C and ff, 85 C.
 - **Train headroom.** At ff, 85 C the preamplifier output sits 0.47 V above VSS, and the input device's least saturation margin, 206 mV, comes at the 4000 e- pulse.
