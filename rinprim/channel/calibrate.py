@@ -49,8 +49,8 @@ stretch = true
 
 
 # RUN LOGS
-def read_log(path):
-    """The calibration figures of one run log."""
+def read_figures(path, names):
+    """The named figures of one run log, each printed exactly once."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -59,7 +59,7 @@ def read_log(path):
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
         name = line.split(" ", 1)[0]
-        if name not in FIGURES:
+        if name not in names:
             continue
         match = LINE.match(line)
         if not match:
@@ -74,10 +74,15 @@ def read_log(path):
             raise CalibrationError(f"{path}:{number}: {name} is {match.group(2)}")
         figures[name] = value
 
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise CalibrationError(f"{path}: no {', '.join(missing)}")
     return figures
+
+
+def read_log(path):
+    """The calibration figures of one run log."""
+    return read_figures(path, FIGURES)
 
 
 def judge(process, figures):

@@ -1,53 +1,19 @@
 import argparse
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-from .calibrate import CalibrationError, read_table
+from .calibrate import CalibrationError, read_figures, read_table
 from .saturation import point_folder
 
 SUPPLY = 3.3
 LOW_V = 0.1 * SUPPLY      # DOUT at zero charge at most
 HIGH_V = 0.9 * SUPPLY     # DOUT during the 1000 e- pulse at least
 ITH_TOLERANCE = 0.005     # share of the table's ITH that a sample's pin current may differ by
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 class DiscriminatorError(Exception):
     pass
-
-
-def read_figures(path, names):
-    """The named figures of one run log, each printed exactly once."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DiscriminatorError(f"{path}: {error.strerror or error}") from None
-
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        name = line.split(" ", 1)[0]
-        if name not in names:
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise DiscriminatorError(f"{path}:{number}: unreadable line {line!r}")
-        if name in figures:
-            raise DiscriminatorError(f"{path}:{number}: {name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise DiscriminatorError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DiscriminatorError(f"{path}:{number}: {name} is {match.group(2)}")
-        figures[name] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise DiscriminatorError(f"{path}: no {', '.join(missing)}")
-    return figures
 
 
 # DOUT AT EVERY POINT

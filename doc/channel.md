@@ -4,7 +4,7 @@ The channel's schematic is the subcircuit rin_channel in channel/channel.spice, 
 
 The preamplifier and shaper were resized so that every pixel of a matrix, not only the nominal circuit, meets the gain and peaking rows (section "Matching"). Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C, and the gain and peaking time are met in every one of 40 mismatch samples at tt, 27 C. The 4000 e- return is not met over mismatch. The discriminator (section "Discriminator") counts a 1000 e- pulse and stays low without charge at the nine points. Its threshold dispersion over mismatch is 284 e-, far over the 90 e- of its stretch row.
 
-The figures of "Results" and "Discriminator" come from `signoff run signoff/channel.toml` on the schematic with the discriminator (spec/table.md and the run logs under build/signoff/channel/spec), at the commit that added it. The sections on matching, the pole-zero setting and the faults give the figures of the preamplifier and shaper alone at commit 9ba0248, with Cout in place of the discriminator's load, unless they name another run.
+The figures of "Results" and "Discriminator" come from `signoff run signoff/channel.toml` on the schematic with the discriminator, in the clean-clone `.ci/run` at commit dab277d (spec/table.md and the run logs under build/signoff/channel/spec). Its circuit and decks are those of commit 2c2eef7. The sections on matching, the pole-zero setting and the faults give the figures of the preamplifier and shaper alone at commit 9ba0248, with Cout in place of the discriminator's load, unless they name another run.
 
 | Port | Direction | At this step |
 | --- | --- | --- |
@@ -313,7 +313,7 @@ Device names XMd1, XMd2, XMcp1 and XMcp2 are fixed, because the layout's centroi
 
 ### Devices and branch currents
 
-Currents at tt, 27 C with the calibrated ITH, from an operating point of the committed netlist.
+Currents at tt, 27 C with the calibrated ITH, from an ngspice operating point of the netlist of commit 2c2eef7, run outside the project's decks with the pulse deck's sources.
 
 | Device | Type | w x l (um) | Copies | Current |
 | --- | --- | --- | --- | --- |

@@ -6,21 +6,17 @@ CI must end within 60 minutes on a two-core machine. We measure every part with 
 
 | Part | ngspice | DRC | LVS | Wall time |
 | --- | --- | --- | --- | --- |
-| `make cells` (20 devices, 8 pairs, 13 mirrors, 6 resistors, 10 capacitors and 2 routed cells, GDS, netlist, LEF from one Magic process) | 0 | 0 | 0 | 2.2 s |
-| `make unit` (pytest, with the family decks on every schematic through `signoff sim`, the hand decks of the device table, the preamplifier gm deck, the sizing script, the channel's noise deck at tt, the pulse, noise and match decks on their stand-ins, the match deck against the pulse deck at tt, and the return's slope against N at tt) | 35 | 0 | 0 | 85.0 s |
-| `make check-sweep` | 0 | 0 | 0 | 0.2 s |
-| `make check-rings` | 0 | 0 | 0 | 0.8 s |
-| `make check-centroid` | 0 | 0 | 0 | 0.6 s |
-| `make check-device-data` (one deck per process corner) | 3 | 0 | 0 | 3.6 s |
-| `make check-sizing` | 0 | 0 | 0 | 5.9 s |
-| `signoff run signoff/primitives.toml` (five family decks at tt, ss and ff) | 15 | 118 | 59 | 35.6 s |
-| `signoff run signoff/channel.toml` (pulse and noise decks at nine points, 40 match samples, three faults) | 85 | 0 | 0 | 172.2 s |
-| `make check-saturation` | 0 | 0 | 0 | 0.2 s |
-| Whole `.ci/run` | 140 | 118 | 59 | 330.5 s |
+| `make unit` (pytest, as below, and the train, offset and calibration decks on their stand-in, three offset samples of the channel and the ITH wrapper's failures) | about 50 | 0 | 0 | 275.0 s |
+| `make check-ith` (the calibration deck at tt, ss and ff, 13 transients each) | 3 | 0 | 0 | 32.8 s |
+| `signoff run signoff/primitives.toml` (five family decks at tt, ss and ff) | 15 | 118 | 59 | about 50 s |
+| `signoff run signoff/channel.toml`, spec (pulse, noise and train decks at nine points, 40 match and 40 offset samples) | 107 | 0 | 0 | 590 s |
+| `signoff run signoff/channel.toml`, faults (three, each the pulse deck at nine points) | 27 | 0 | 0 | 394 s |
+| `make check-saturation`, `make check-discriminator` | 0 | 0 | 0 | under 1 s |
+| Whole `.ci/run` | about 190 | 118 | 59 | 1373 s |
 
-The channel's run simulates the schematic, because the channel has no layout yet: 18 processes for the pulse and noise decks at tt, ss and ff, each at -20, 27 and 85 C, 40 for the match deck's mismatch samples at tt, 27 C, and 27 for its three faults, each of which runs the pulse deck at nine points on a patched copy. The 40 match samples take 48.6 s on their own (`signoff sim signoff/channel.toml match --schematic --corner tt`), and the faults about 99 s.
+The discriminator's commit raised the whole run from 330.5 s to 1373 s. The 40 offset samples take 211 s on two cores on their own (`signoff sim signoff/channel.toml offset --schematic`, nine transients a sample) and the train deck 94 s at the nine points (nine staircase transients, a 9 us and a 21 us train a point). Every channel deck now simulates the discriminator too, so the pulse deck under the three faults took 394 s against about 99 s before.
 
-The primitive library's rows, and the whole run, were renewed for the resistors, capacitors and routed cells. The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit 4f011e9 in a clean clone in /tmp, where the lock check does not apply, and `make cells` (as `make rebuild-cells`) and the primitives run were timed alone at the same commit, held to two other cores. The ngspice counts of those two rows and of the whole run were added up from the decks (five decks at three corners, and two more unit tests on the family decks), not logged. The other rows are from the earlier measurement at commit bd75b82. That measurement ran `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit bd75b82, in a clean clone that sits beside the locked specification, so the lock check ran too. The parts were then timed one by one in the same clone, held to the same two cores, `make cells` as `make rebuild-cells`. The Python packages were already installed, so `make deps` was not timed again. The ngspice processes were counted in a second clean clone of the same commit, with a wrapper on PATH that logged each call. Against commit 691e8b6 (211.2 s), the match samples and their unit tests added about 100 s.
+The whole run is `/usr/bin/time env HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` at commit dab277d in a clean clone in /tmp, where the lock check does not apply. The spec and faults rows are the times that signoff printed in that run. `make check-ith`, the offset samples and the train deck were timed alone in the working tree at the same commit, held to two other cores. The ngspice counts of the channel's run are added up from its decks, points and samples, and the unit tests' count is an estimate from the tests, not logged. The rows of the earlier table that are not repeated here (`make cells`, the own layout checks, the device table and the sizing check, about 13 s in all) were not timed again.
 
 The characterisation decks load only the kit's continuous transistor and capacitor models, about 0.2 s a process, where the combined library with its legacy models takes about 12 s.
 
@@ -49,4 +45,4 @@ The earlier version of this note gave 7.5 s for the 14 cells of 0288efa. We time
 
 ## Headroom
 
-The whole run takes under six minutes of the 60. Each channel deck costs a few seconds of CPU at each point, and a fault on a row of that deck costs as much again. After extraction the 40 match samples will take about four minutes on two cores before any RC parasitics. The discriminator, power, train and offset decks of the next steps will add four decks at nine points, the precharge_open fault and 40 samples of the offset deck, which we expect to take a few more minutes. The resistors and capacitors decks of the primitive library will add about 20 s of CPU each. The sweep is capped with that in view.
+The whole run takes about 23 minutes of the 60. The offset samples and the faults are the largest parts. After extraction every channel deck lists each finger, and one run of the match deck took five times as long on an expanded netlist (section "Match deck after extraction"), so the extracted channel with its 40 match and 40 offset samples and three faults would take CI past 45 minutes on two cores at the present cost. The layout step must therefore take the levers of the architecture's "Decks on extracted netlists" first (the KLU solver, a reduced extraction and fewer finger instances) and measure them, and the offset staircase can start nearer each sample's threshold. The power deck and the precharge_open fault of the next step will add about a minute on the schematic.
