@@ -1,41 +1,21 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from rinprim.channel.calibrate import judge, read_log, read_table
+from signoff_sim import figures, sim
 from test_channel_decks import standin_project
 
 ROOT = Path(__file__).resolve().parents[1]
 CHARGE = 1.602177e-19
-LINE = re.compile(r"^(\w+) (\w+)(?: temp=(-?[\d.]+))?: (.*)$")
 TABLE = read_table(ROOT / "channel/ith.txt")
 
 
 def simulate(root, config, bench, corner="tt", extra=()):
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic", *extra]
-    return subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=900)
-
-
-def figures(done, bench, corner="tt"):
-    """Figures of one bench by temperature, from a run of `signoff sim` that must have passed."""
-    if done.returncode != 0:
-        raise AssertionError(f"signoff sim exited with {done.returncode}:\n{done.stdout}\n{done.stderr}")
-    found = {}
-    for line in done.stdout.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) != bench or match.group(2) != corner:
-            continue
-        temp = float(match.group(3)) if match.group(3) else None
-        # A measure repeated by a search prints a range (top=0..3.3), which is left out.
-        pairs = (pair.split("=", 1) for pair in re.sub(r" and \d+ more$", "", match.group(4)).split(", "))
-        found[temp] = {key: float(value) for key, value in pairs if ".." not in value}
-    if not found:
-        raise AssertionError(f"signoff sim printed no figures for {bench} {corner}:\n{done.stdout}")
-    return found
+    return sim(root, config, bench, corner, extra=extra)
 
 
 # STAND-IN
