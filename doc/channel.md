@@ -2,13 +2,13 @@
 
 The channel's schematic is the subcircuit rin_channel in channel/channel.spice, written in SPICE with the channel's final port list. It holds the preamplifier, the pole-zero network, the shaper, the discriminator and every bias of those branches, mirrored from IBIAS. EN joins in the bias, enable and precharge step. Until then the channel is always on, and the testbenches tie EN to VDD. Every element is a kit transistor or a sky130_fd_pr__cap_mim_m3_1 plate, and a multi-finger device is written as single fingers with m and mult equal.
 
-The preamplifier and shaper were resized so that every pixel of a matrix, not only the nominal circuit, meets the gain and peaking rows (section "Matching"). Every binding row of the pulse and noise decks is met on the schematic at tt, ss and ff, each at -20, 27 and 85 C, and the gain and peaking time are met in every one of 40 mismatch samples at tt, 27 C. The 4000 e- return is not met over mismatch. The discriminator (section "Discriminator") counts a 1000 e- pulse and stays low without charge at the nine points. Its threshold dispersion over mismatch is 284 e-, far over the 90 e- of its stretch row.
+The preamplifier and shaper were resized so that every pixel of a matrix, not only the nominal circuit, meets the gain and peaking rows (section "Matching"). Every binding row of the pulse and noise decks is met on the schematic at the locked corners tt, ss and ff, each at -20, 27 and 85 C, where ss has the high and ff the low resistors and capacitors, and the gain and peaking time are met in every one of 40 mismatch samples at tt, 27 C. The 4000 e- return is not met over mismatch. The discriminator (section "Discriminator") counts a 1000 e- pulse and stays low without charge at the nine points. Its threshold dispersion over mismatch is 284 e-, far over the 90 e- of its stretch row.
 
 The figures of "Results" and "Discriminator" come from `signoff run signoff/channel.toml` on the schematic with the discriminator, in the clean-clone `.ci/run` at commit dab277d (spec/table.md and the run logs under build/signoff/channel/spec). Its circuit and decks are those of commit 2c2eef7. The sections on matching, the pole-zero setting and the faults give the figures of the preamplifier and shaper alone at commit 9ba0248, with Cout in place of the discriminator's load, unless they name another run.
 
 | Port | Direction | At this step |
 | --- | --- | --- |
-| IN | input | Preamplifier input, detector node |
+| IN | input | Preamplifier input, detector node. Counts positive charge (holes) only. |
 | OUT | output | Shaper output |
 | DOUT | output | Discriminator output, high while OUT is over the threshold |
 | EN | input | Not connected inside, the channel is always on |
@@ -20,7 +20,7 @@ The figures of "Results" and "Discriminator" come from `signoff run signoff/chan
 ## Circuit
 
 - **Preamplifier.** A common-source nfet (2 x 1 um) with a load of sixteen pfet units (0.42 x 8 um) integrates on Cf, a 1.07 um square MIM plate. Mf (nfet 0.42 x 2 um) across Cf carries the detector leakage and a standing current of about 6 pA in saturation, its drain on IN and its source on the preamplifier output.
-- **Clamp.** Two diode-connected nfets in series from IN to the preamplifier output limit the output swing on very large charges. They carry at most a few percent of the Mf current.
+- **Clamp.** Two diode-connected nfets in series from IN to the preamplifier output limit the output swing on very large charges. They carry at most a few percent of the Mf current. The channel is characterised up to 4000 e-, and a charge far above that (100000 e- at ss, -20 C) is not counted and leaves the channel blind until the standing current restores IN.
 - **Pole-zero network.** Cpz (4.7 um square) and Mpz, eleven copies of Mf that share its gate and source, drive the shaper input. Mf and Mpz are saturated at the same gate-source voltage, so Mpz carries eleven times the Mf current at every instant and the cancellation follows the leakage.
 - **Mf gate.** A diode-connected copy of Mf carries about 45 pA from the feedback divider and stands on a diode-connected copy of the input device at 2.5 nA. The copy sits about 0.2 V below IN, so the Mf gate puts the preamplifier output 0.16 to 0.23 V under IN and Mf and Mpz stay saturated. A 5 um square MIM plate holds the gate.
 - **Shaper.** Eight nfet fingers (0.42 x 6 um, about 40 nA each) with a load of sixteen pfet units integrate on Cfs with MRfs. Cfs is the smallest MIM plate the rules allow (1.0 um square), because the MRfs drain junctions and the fingers' gate-drain capacitance now make up more than half of the capacitance across the shaper. MRfs is eight pfet units (0.42 x 2 um) in one row, source and n-well on OUT, with each drain shared by two fingers and written as half a drain on each. Cout, a 1.0 um square plate from OUT to VSS, stood in for the discriminator's load until the discriminator step and is gone.
@@ -84,7 +84,7 @@ The MRfs gate sits 31 to 41 mV higher than before the resize (0.117 V at tt, -20
 
 ## Results
 
-| Point | Peaking | Gain 1000 e- | Return 4000 e- | ENC | Leakage shift | Leakage gain |
+| Point | Peaking 1000 e- | Gain 1000 e- | Return 4000 e- | ENC | Leakage shift | Leakage gain |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt, -20 C | 137.1 ns | 135.7 uV/e- | 1.32 % | 25.9 e- | 4.38 mV | -2.56 % |
 | tt, 27 C | 143.1 ns | 138.0 uV/e- | 0.57 % | 29.4 e- | 3.98 mV | -2.22 % |
@@ -98,14 +98,16 @@ The MRfs gate sits 31 to 41 mV higher than before the resize (0.117 V at tt, -20
 
 | Row | Limit | Worst on the schematic | Where |
 | --- | --- | --- | --- |
-| peaking_time | 100 to 200 ns | 125.1 ns | ff, -20 C |
+| peaking_time, 1000 e- | 100 to 200 ns | 125.1 ns | ff, -20 C |
 | gain | at least 100 uV/e- | 123.6 uV/e- | ss, 85 C |
 | baseline_return | at most 2 % | 1.68 % | ff, 85 C |
 | enc | at most 120 e- | 34.9 e- | ss, 85 C |
-| peaking_time_mismatch | 100 to 200 ns in 40 samples | 131.1 ns (range 131.1 to 158.1) | tt, 27 C |
+| peaking_time_mismatch, 1000 e- | 100 to 200 ns in 40 samples | 131.1 ns (range 131.1 to 158.1) | tt, 27 C |
 | gain_mismatch | at least 100 uV/e- in 40 samples | 125.0 uV/e- | tt, 27 C |
 | baseline_return_mismatch | at most 2 % in 40 samples | 6.87 %, 27 of 40 over | tt, 27 C, sample 39 |
 | threshold_peak_spread (stretch) | at most 0.06 | 0.050 | tt, 27 C |
+
+The peaking time depends on the charge, because MRfs opens as OUT rises. At 100 e- it is 176 to 223 ns, over 200 ns at six of the nine points (the review of the resized plan, section "Matching of the preamplifier and shaper" of the design review), and larger pulses peak sooner.
 
 The discriminator adds its followers' gates to OUT and Cout is gone. Against the preamplifier and shaper alone (commit 9ba0248) the peaking time is 2 to 8 ns longer at the nine points and the gain 1 to 2 % higher. The spread of the 570 e- peak fell from 0.068 to 0.050 over the 40 samples, which we did not trace to one device.
 
@@ -366,6 +368,7 @@ The threshold in electrons comes from the train deck's staircase: charges 5 e- a
 - DOUT is at most 58 nV at zero charge and at least 3.30 V during the 1000 e- pulse at every point, which `make check-discriminator` holds to 10 % and 90 % of the supply from the sign-off run's pulse logs.
 - The threshold spans 530 to 615 e- with ITH held from 27 C. From -20 to 85 C it moves by +0.29 e- per kelvin at tt, +0.81 at ss and -0.14 at ff.
 - The reference rises by 15.5 to 26.0 mV with the 1 MHz train, against 33 to 55 mV for a follower that tracks the pulses (review case C2), because Mc slews.
+- Under a 1 MHz train, pulses a little over the threshold are missed once the reference has risen (1.2 times the threshold at tt, 27 C), so the count of the 1000 e- train does not hold near the threshold.
 - At ff, -20 C the train misses 19 of 20 pulses. The comparator flips at every pulse, but hit_b falls only to 0.5 to 1.9 V, so DOUT rises part way. The fastest comparator and the slowest output edge meet there, and the latch releases before the half-size pull-up lets go of hit_b. The same pulse from the quiet level counts at every point. We tried a sink on the pull-down diode with a stronger mirror, which lost the train at all three ff points, and put plates on the switching bias lines, which changed nothing. The row stays a listed miss.
 - The saturation check now also holds Md1, Md2, Mc and the comparator pair at the operating point, where the pair has at least 1026 mV over its saturation voltage (ss, -20 C) and the followers at least 1564 mV.
 
@@ -403,4 +406,5 @@ Each patch was run on the schematic at the nine points with the same edit as a s
 - **Train at ff, -20 C.** count_rate misses 19 of 20 pulses there (section "Results" of the discriminator).
 - **Sizing of the discriminator.** doc/sizing.md still estimates the threshold and the supply with the discriminator of the sizing step (followers at 20 nA, ITH counted twice at 60 to 90 nA). Its OUT capacitance now counts the discriminator's gates in place of Cout.
 - **Mismatch at the extreme points.** The crossing study samples ss, 85 C, ff, -20 C and ff, 85 C.
+- **Return at ss with low passives.** The 4000 e- return misses 2 % at ss with low passives at -20 C and at 0 C, a crossing of the study that is not run yet (unmet:crossing:baseline_return_ss_low_passives in signoff/pending).
 - **Train headroom.** At ff, 85 C the preamplifier output sits 0.47 V above VSS, and the input device's least saturation margin, 206 mV, comes at the 4000 e- pulse.
